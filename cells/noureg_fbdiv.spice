@@ -1,6 +1,6 @@
 * noureg_fbdiv: output divider, 0.500
 .subckt noureg_fbdiv VOUT VFB VSS
-* upper half, 12 units of about 50 kOhm (0.69 x 100 um, inside the 15 to 70 um2 matching range)
+* upper half, 12 units of 0.69 x 100 um (47.7 kOhm, 69 um2 for matching)
 XRU1 VOUT U1 VSS sky130_fd_pr__res_high_po w=0.69 l=100
 XRU2 U1 U2 VSS sky130_fd_pr__res_high_po w=0.69 l=100
 XRU3 U2 U3 VSS sky130_fd_pr__res_high_po w=0.69 l=100
@@ -28,7 +28,10 @@ XRL10 L9 L10 VSS sky130_fd_pr__res_high_po w=0.69 l=100
 XRL11 L10 L11 VSS sky130_fd_pr__res_high_po w=0.69 l=100
 XRL12 L11 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=100
 
-* Cff across each half keeps the tap flat against the poly's capacitance to substrate
-XCU VOUT VFB sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XCL VFB VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* Cff pair, top plates on VFB
+* The lower one is 112 fF smaller than the upper one (0.87 against 0.98 pF). The difference
+* stands in for what loads the tap: the input pair's gate (20 fF), the wire (10 fF) and the
+* substrate capacitance of both poly halves, which acts like about 80 fF up to 20 MHz.
+XCU VFB VOUT sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCL VFB VSS sky130_fd_pr__cap_mim_m3_1 w=20.7 l=20.7
 .ends noureg_fbdiv

@@ -1,6 +1,6 @@
 * noureg_refdiv: reference divider, 0.480, with soft start
 .subckt noureg_refdiv VREF VREFD VSS
-* 13 units over 12, the fbdiv unit, so both ratios track
+* 13 units over 12, the feedback divider's unit, so both ratios track
 XRU1 VREF U1 VSS sky130_fd_pr__res_high_po w=0.69 l=100
 XRU2 U1 U2 VSS sky130_fd_pr__res_high_po w=0.69 l=100
 XRU3 U2 U3 VSS sky130_fd_pr__res_high_po w=0.69 l=100
@@ -28,7 +28,8 @@ XRL10 L9 L10 VSS sky130_fd_pr__res_high_po w=0.69 l=100
 XRL11 L10 L11 VSS sky130_fd_pr__res_high_po w=0.69 l=100
 XRL12 L11 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=100
 
-* Css: 20 pF against the 295 kOhm Thevenin source gives about 6 us of soft start
+* Css, 16 units of 25 x 25 um (1.26 pF each)
+* 20 pF against the 297 kOhm Thevenin source gives 6 us at tt (4.7 to 7.5 us over corners).
 XCSS1 VREFD VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCSS2 VREFD VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCSS3 VREFD VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
