@@ -1,0 +1,38 @@
+Noureg DC regulation over line and load in both modes
+.include ../cells/noureg.spice
+
+.param vdd=2.5 iload=0 cext=0
+
+* supply, reference and pin drives
+VSUP sup 0 {vdd}
+RSUP sup vin 1
+VREFS refsrc 0 1.25
+RREF refsrc vref 1k
+EEN endrv 0 sup 0 1
+REN endrv en 1k
+EMODE modedrv 0 sup 0 1
+RMODE modedrv mode 1k
+
+XDUT vin 0 en mode vref vout noureg
+
+* load, with a sense source so the data carry the load current
+VSENSE vout load 0
+ILOAD load 0 {iload}
+CEXT vout 0 {cext}
+
+.control
+set wr_vecnames
+set wr_singlescale
+save v(vout) i(vsense) @m.xdut.xloop.xcore.xbias.xmref.msky130_fd_pr__nfet_g5v0d10v5[id]
+
+* full mode, 0 to 15 mA
+dc VSUP 2.2 2.7 0.05 ILOAD 0 15m 3m
+let ibias = @m.xdut.xloop.xcore.xbias.xmref.msky130_fd_pr__nfet_g5v0d10v5[id]
+wrdata dcreg_full.dat v(vout) i(vsense) ibias
+
+* eco mode, 0 to 1 mA
+alter emode gain=0
+dc VSUP 2.2 2.7 0.05 ILOAD 0 1m 0.2m
+let ibias = @m.xdut.xloop.xcore.xbias.xmref.msky130_fd_pr__nfet_g5v0d10v5[id]
+wrdata dcreg_eco.dat v(vout) i(vsense) ibias
+.endc

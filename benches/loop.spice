@@ -1,0 +1,40 @@
+Noureg loop gain, Tian probe at the pass gate
+.include ../cells/noureg_loop.spice
+
+.param vdd=2.5 mode=1 iload=0 cext=0
+
+VSUP sup 0 {vdd}
+RSUP sup vin 1
+VREFS refsrc 0 1.25
+RREF refsrc vref 1k
+EEN endrv 0 sup 0 1
+REN endrv en 1k
+EMODE modedrv 0 sup 0 {mode}
+RMODE modedrv mode 1k
+
+XDUT vin 0 en mode vref vout gateo gatei noureg_loop
+
+* Tian probe: voltage injection in series, current injection into the pass gate side
+VPROBE gatei gateo DC 0 AC 1
+IPROBE 0 gatei DC 0 AC 0
+
+ILOAD vout 0 {iload}
+CEXT vout 0 {cext}
+
+.control
+set wr_vecnames
+set wr_singlescale
+save v(vout) @m.xdut.xcore.xbias.xmref.msky130_fd_pr__nfet_g5v0d10v5[id]
+op
+let ibias = @m.xdut.xcore.xbias.xmref.msky130_fd_pr__nfet_g5v0d10v5[id]
+wrdata loop_op.dat v(vout) ibias
+
+save v(gatei) v(gateo) i(vprobe)
+ac dec 40 10m 100meg
+wrdata loop_voltage.dat v(gatei) v(gateo)
+
+alter vprobe acmag=0
+alter iprobe acmag=1
+ac dec 40 10m 100meg
+wrdata loop_current.dat i(vprobe)
+.endc

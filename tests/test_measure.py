@@ -1,0 +1,315 @@
+"""Tests of the bench measurements on data with known figures, kept in tests/cases."""
+
+import cmath
+import math
+import os
+import re
+import subprocess
+import sys
+import unittest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+SCRIPT = os.path.join(ROOT, "benches", "measure.py")
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import measure  # noqa: E402
+
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+
+def run(bench, case=None, environment=None):
+    arguments = [sys.executable, SCRIPT, bench] + ([os.path.join(CASES, case)] if case else [])
+    done = subprocess.run(arguments, capture_output=True, text=True, env=environment or os.environ.copy(), timeout=120)
+    figures = {}
+    for line in done.stdout.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match[1]] = float(match[2])
+    return done.returncode, figures, done.stdout, done.stderr
+
+
+class BenchCase(unittest.TestCase):
+
+    def assertFigures(self, bench, case, expected):
+        """expected maps a figure to (value, absolute tolerance)."""
+        code, figures, out, err = run(bench, case)
+        self.assertEqual(code, 0, err)
+        for name, (value, tolerance) in expected.items():
+            self.assertIn(name, figures, out)
+            self.assertAlmostEqual(figures[name], value, delta=tolerance, msg=f"{name} of {case}")
+        return figures
+
+    def assertRefused(self, bench, case, phrase):
+        """The circuit is out of its operating point: the run stands, and no figure is printed."""
+        code, figures, out, err = run(bench, case)
+        self.assertEqual(code, 0, err)
+        self.assertEqual(figures, {}, out)
+        self.assertIn(phrase, out)
+
+    def assertFails(self, bench, case, phrase):
+        """The data can't be measured: non-zero exit, and no figure."""
+        code, figures, out, err = run(bench, case)
+        self.assertNotEqual(code, 0, out)
+        self.assertEqual(figures, {}, out)
+        self.assertIn(phrase, err)
+
+
+class Helpers(unittest.TestCase):
+
+    def test_average_weights_uneven_steps(self):
+        times = [0.0, 1.0, 1.1, 1.2, 4.0]
+        values = [0.0, 0.0, 10.0, 0.0, 0.0]
+        self.assertAlmostEqual(measure.average(times, values, 0.0, 4.0), 1.0 / 4.0)
+
+    def test_average_interpolates_window_ends(self):
+        times, values = [0.0, 10.0], [0.0, 10.0]
+        self.assertAlmostEqual(measure.average(times, values, 2.0, 4.0), 3.0)
+
+    def test_window_outside_run_fails(self):
+        with self.assertRaises(measure.BadData):
+            measure.average([0.0, 1.0], [1.0, 1.0], 0.5, 1.5)
+
+    def test_crossings_and_direction(self):
+        found = measure.crossings([0, 1, 2, 3], [0, 2, 2, 0], 1)
+        self.assertEqual([direction for _, direction in found], [1, -1])
+        self.assertAlmostEqual(found[0][0], 0.5)
+        self.assertAlmostEqual(found[1][0], 2.5)
+
+    def test_unwrap_continues_past_180(self):
+        self.assertEqual(measure.unwrap([-170.0, 170.0, 150.0]), [-170.0, -190.0, -210.0])
+
+    def test_tian_gives_back_a_one_way_loop(self):
+        for gain in (1000.0, complex(3, -4), complex(-0.2, -0.5)):
+            loading = complex(0.05, 0.01)
+            drive = gain * (1 + loading)
+            v_load = 1 / (1 + loading + drive)
+            i_probe = (1 + drive) / (1 + loading + drive)
+            found = measure.tian_loop_gain(v_load, v_load - 1, i_probe)
+            self.assertAlmostEqual(abs(found - gain), 0, delta=1e-9 * abs(gain))
+
+    def test_tian_where_the_driver_takes_all_current(self):
+        self.assertAlmostEqual(measure.tian_loop_gain(complex(1e-4), complex(1e-4 - 1), complex(1.0)), 9999.0, delta=1e-6)
+
+    def test_read_complex_columns(self):
+        table = measure.read_table(os.path.join(CASES, "loop_ngspice"), "loop_voltage.dat")
+        self.assertEqual(list(table), ["frequency", "v(gatei)", "v(gateo)"])
+        self.assertIsInstance(table["v(gatei)"][0], complex)
+        self.assertAlmostEqual(table["v(gatei)"][0] - table["v(gateo)"][0], 1.0, delta=1e-6)
+
+
+class Command(BenchCase):
+
+    def test_unknown_bench(self):
+        code, figures, _, _ = run("noise", "loop_ngspice")
+        self.assertNotEqual(code, 0)
+        self.assertEqual(figures, {})
+
+    def test_missing_folder(self):
+        self.assertFails("loop", "no_such_case", "No such file")
+
+    def test_no_folder_and_no_signoff_dir(self):
+        environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+        code, figures, _, err = run("loop", environment=environment)
+        self.assertNotEqual(code, 0)
+        self.assertEqual(figures, {})
+        self.assertIn("SIGNOFF_DIR", err)
+
+    def test_folder_from_signoff_dir(self):
+        environment = dict(os.environ, SIGNOFF_DIR=os.path.join(CASES, "step_known"))
+        code, figures, _, err = run("step", environment=environment)
+        self.assertEqual(code, 0, err)
+        self.assertAlmostEqual(figures["undershoot_mv"], 50.0, delta=0.01)
+
+
+class DcRegulation(BenchCase):
+
+    def test_low_in_full_high_in_eco(self):
+        self.assertFigures("dcreg", "dcreg_low_full_high_eco", {"vout_min": (1.185, 1e-6), "vout_max": (1.214, 1e-6)})
+
+    def test_low_in_eco_high_in_full(self):
+        self.assertFigures("dcreg", "dcreg_low_eco_high_full", {"vout_min": (1.187, 1e-6), "vout_max": (1.2125, 1e-6)})
+
+    def test_sample_four_percent_low_is_still_judged(self):
+        self.assertFigures("dcreg", "dcreg_four_percent_low", {"vout_min": (1.152, 1e-6)})
+
+    def test_loop_not_regulating(self):
+        self.assertRefused("dcreg", "dcreg_not_regulating", "more than 10% off")
+
+    def test_dead_bias(self):
+        self.assertRefused("dcreg", "dcreg_dead_bias", "bias core current")
+
+    def test_supply_sweep_short_of_top(self):
+        self.assertFails("dcreg", "dcreg_short_supply_sweep", "not 2.2 to 2.7 V")
+
+    def test_load_sweep_short_of_top(self):
+        self.assertFails("dcreg", "dcreg_short_load_sweep", "not 0 to 1 mA")
+
+    def test_missing_eco_file(self):
+        self.assertFails("dcreg", "dcreg_no_eco_file", "dcreg_eco.dat")
+
+    def test_garbled_number(self):
+        self.assertFails("dcreg", "dcreg_garbled", "not a number")
+
+
+class QuiescentCurrent(BenchCase):
+
+    def test_known_currents(self):
+        self.assertFigures("iq", "iq_known", {"iq_full_ua": (86.0, 1e-3), "iq_eco_ua": (4.1, 1e-3)})
+
+    def test_supply_sign_is_kept(self):
+        self.assertFigures("iq", "iq_supply_sign_swapped", {"iq_full_ua": (-86.0, 1e-3), "iq_eco_ua": (-4.1, 1e-3)})
+
+    def test_modes_in_the_wrong_order(self):
+        self.assertFails("iq", "iq_mode_swapped", "MODE is not high")
+
+    def test_dead_bias(self):
+        self.assertRefused("iq", "iq_dead_bias", "bias core current")
+
+    def test_run_ends_inside_window(self):
+        self.assertFails("iq", "iq_short_run", "not inside the run")
+
+
+class LoopGain(BenchCase):
+
+    def test_two_pole_loop_from_ngspice(self):
+        # the deck in loop_ngspice: gm R1 / (1 + s R1 C1) times ZL / (ZL + RO)
+        def gain(frequency):
+            s = 2j * math.pi * frequency
+            load = 10e3 / (1 + s * 10e3 * 1.5e-9)
+            return 1e-3 * 1e6 / (1 + s * 1e6 * 1e-9) * load / (load + 1e3)
+
+        low, high = 1.0, 1e8
+        for _ in range(200):
+            middle = math.sqrt(low * high)
+            low, high = (middle, high) if abs(gain(middle)) > 1 else (low, middle)
+        margin = 180 + math.degrees(cmath.phase(gain(low)))
+        self.assertFigures("loop", "loop_ngspice", {"pm_deg": (margin, 0.05), "ugf_hz": (low, low * 1e-3), "crossings": (1, 0)})
+
+    def test_second_crossing_worse(self):
+        figures = self.assertFigures("loop", "loop_second_crossing_worse", {
+            "pm_deg": (15.0, 1e-3), "pm_hz": (10 ** 7.6, 10 ** 7.6 * 1e-4), "ugf_hz": (10 ** 6.3, 10 ** 6.3 * 1e-4),
+            "crossings": (3, 0), "gm_db": (17.142857, 1e-3)})
+        self.assertNotAlmostEqual(figures["pm_deg"], 60.0, delta=1.0)
+
+    def test_first_crossing_worse(self):
+        self.assertFigures("loop", "loop_first_crossing_worse", {
+            "pm_deg": (35.0, 1e-3), "pm_hz": (10 ** 6.3, 10 ** 6.3 * 1e-4), "crossings": (3, 0), "gm_db": (25.5, 1e-3)})
+
+    def test_gain_margin_smallest_first(self):
+        self.assertFigures("loop", "loop_gain_margin_first", {"pm_deg": (48.0, 1e-3), "gm_db": (7.2, 1e-3)})
+
+    def test_gain_margin_smallest_last(self):
+        self.assertFigures("loop", "loop_gain_margin_last", {"pm_deg": (48.0, 1e-3), "gm_db": (5.0, 1e-3)})
+
+    def test_dead_bias(self):
+        self.assertRefused("loop", "loop_dead_bias", "bias core current")
+
+    def test_output_off_by_more_than_one_percent(self):
+        self.assertRefused("loop", "loop_vout_off", "more than 1% off")
+
+    def test_positive_feedback(self):
+        self.assertRefused("loop", "loop_positive_feedback", "feedback is positive")
+
+    def test_gain_above_0_db_at_top(self):
+        self.assertRefused("loop", "loop_still_above_at_top", "top of the sweep")
+
+    def test_sweep_short_of_100_mhz(self):
+        self.assertFails("loop", "loop_short_sweep", "below 1e+08 Hz")
+
+    def test_probe_runs_at_other_frequencies(self):
+        self.assertFails("loop", "loop_runs_apart", "same frequencies")
+
+    def test_truncated_line(self):
+        self.assertFails("loop", "loop_truncated_line", "4 numbers under 5 names")
+
+
+class SupplyRejection(BenchCase):
+
+    def test_divider_and_low_pass_from_ngspice(self):
+        # the deck in psrr_ngspice: R2 / (R1 + R2) over 1 + s C (R1 || R2)
+        upper, lower, capacitance = 1e3, 923.0769, 50e-9
+        parallel = upper * lower / (upper + lower)
+        rejection = 20 * math.log10(math.hypot(1, 2 * math.pi * 1e5 * capacitance * parallel) * (upper + lower) / lower)
+        self.assertFigures("psrr", "psrr_ngspice", {"psrr_100k_db": (rejection, 0.01)})
+
+    def test_gain_reads_negative(self):
+        self.assertFigures("psrr", "psrr_sign_swapped", {"psrr_100k_db": (-6.0206, 1e-3)})
+
+    def test_dead_bias_with_high_reading(self):
+        self.assertRefused("psrr", "psrr_dead_bias", "bias core current")
+
+    def test_sweep_without_100_khz(self):
+        self.assertFails("psrr", "psrr_short_sweep", "does not hold")
+
+
+class LoadStep(BenchCase):
+
+    def test_known_undershoot_and_overshoot(self):
+        self.assertFigures("step", "step_known", {"undershoot_mv": (50.0, 0.01), "overshoot_mv": (30.0, 0.01)})
+
+    def test_release_before_step(self):
+        self.assertFails("step", "step_edges_swapped", "rise then fall")
+
+    def test_load_sourcing_current(self):
+        self.assertFails("step", "step_load_sourcing", "rise then fall")
+
+    def test_dead_bias(self):
+        self.assertRefused("step", "step_dead_bias", "bias core current")
+
+    def test_missing_load_column(self):
+        self.assertFails("step", "step_no_load_column", "no vector i(vsense)")
+
+
+class StartUp(BenchCase):
+
+    def test_known_start(self):
+        self.assertFigures("startup", "startup_known", {
+            "settle_err_pct": (0.5, 1e-4), "overshoot_pct": ((1.23 - 1.206) / 1.206 * 100, 1e-4),
+            "ibias_ua": (0.8 + 0.1 * 5.05 / 10, 1e-4)})
+
+    def test_dip_larger_than_later_bump(self):
+        settled = 1.2 + (-0.5 * 4e-6 * 0.010 + 0.5 * 4e-6 * 0.005) / 50e-6
+        self.assertFigures("startup", "startup_dip_then_bump", {
+            "settle_err_pct": (10 / 12, 1e-4), "overshoot_pct": ((1.23 - settled) / settled * 100, 1e-4)})
+
+    def test_bump_larger_than_later_dip(self):
+        settled = 1.2 + (0.5 * 4e-6 * 0.012 - 0.5 * 4e-6 * 0.005) / 50e-6
+        self.assertFigures("startup", "startup_bump_then_dip", {
+            "settle_err_pct": (1.0, 1e-4), "overshoot_pct": ((1.23 - settled) / settled * 100, 1e-4)})
+
+    def test_run_ending_at_200_us(self):
+        self.assertFails("startup", "startup_run_too_short", "not inside the run")
+
+    def test_en_falling_instead(self):
+        self.assertFails("startup", "startup_en_falls", "EN should rise")
+
+    def test_dead_regulator_fails_its_rows(self):
+        code, figures, out, err = run("startup", "startup_dead")
+        self.assertEqual(code, 0, err)
+        self.assertGreater(figures["settle_err_pct"], 99)
+        self.assertEqual(figures["ibias_ua"], 0)
+        self.assertNotIn("overshoot_pct", figures)
+        self.assertIn("no level to overshoot", out)
+
+
+class ModeStep(BenchCase):
+
+    def test_down_edge_worse(self):
+        self.assertFigures("modestep", "modestep_down_edge_worse", {"mode_glitch_mv": (35.0, 0.01)})
+
+    def test_up_edge_worse(self):
+        self.assertFigures("modestep", "modestep_up_edge_worse", {"mode_glitch_mv": (40.0, 0.01)})
+
+    def test_dip_worst(self):
+        self.assertFigures("modestep", "modestep_dip_worst", {"mode_glitch_mv": (45.0, 0.01)})
+
+    def test_mode_falls_first(self):
+        self.assertFails("modestep", "modestep_edges_swapped", "rise then fall")
+
+    def test_dead_bias(self):
+        self.assertRefused("modestep", "modestep_dead_bias", "bias core current")
+
+
+if __name__ == "__main__":
+    unittest.main()
