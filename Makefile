@@ -2,7 +2,7 @@
 
 CONFIG := signoff/noureg.toml
 ROWS := dcreg iq loop step psrr startup modestep
-BLOCKS := erramp_ol bias_start pass_iv fbdiv_ac refdiv_ss cout_value
+BLOCKS := erramp_ol bias_start loopsign pass_iv fbdiv_ac refdiv_ss cout_value
 JOBS ?= $(shell nproc)
 
 .PHONY: typical blocks unit signoff test

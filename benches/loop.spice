@@ -3,8 +3,10 @@ Noureg loop gain, Tian probe at the pass gate
 
 .param vdd=2.5 mode=1 iload=0 cext=0
 
+* The supply has no source resistance here. Through 1 Ohm, stage 2 current moves VIN and with it
+* the pass device's source, a second path from N1 to VOUT that the gate break leaves closed.
 VSUP sup 0 {vdd}
-RSUP sup vin 1
+VJOINSUP sup vin 0
 VREFS refsrc 0 1.25
 RREF refsrc vref 1k
 EEN endrv 0 sup 0 1

@@ -1,0 +1,61 @@
+* noureg_bias: beta multiplier, stage 1 unit current, EN and MODE logic
+.subckt noureg_bias VIN VSS EN MODE VREFD VBP VBN VCN VCP VBS MODES ENB ENI
+
+* beta multiplier, 1.1 uA core
+XPB1 VBPC VBPC VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPB2 VBS VBPC VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMREF VBS VBS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 1.1 uA core
+XNB1 VBPC VBS RB VSS sky130_fd_pr__nfet_g5v0d10v5 w=64 l=2 nf=4 ad=13.92 as=13.92 pd=97.74 ps=97.74 $ W/L 4x XMREF
+XRB RB VSS VSS sky130_fd_pr__res_high_po w=0.69 l=100 $ about 48 kOhm
+
+* start-up
+* The pull-up chain stays on at about 0.1 uA once the core runs, so XNSU2 must hold SU well below
+* the threshold of XNSU1 at every corner.
+XPSU1 SA ENB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPSU2 SB VBS SA VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPSU3 SU VBS SB VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNSU1 VBPC SU VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNSU2 SU VBS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNSU3 SU ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* EN and MODE inverters
+XPEN1 ENB EN VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNEN1 ENB EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPEN2 ENI ENB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNEN2 ENI ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPMD1 MODEB MODE VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNMD1 MODEB MODE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* slow MODES edge
+* Long devices slow MODES to about 1 us, so the floor leg and the full sink turn together and
+* the stage 1 mirrors follow without a step.
+XPMD2 MODES MODEB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNMD2 MODES MODEB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* stage 1 unit current
+* VBP sums the MODE floor and the stage 2 replica from the amplifier.
+XPREF VBP VBP VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ VBP unit
+XNFLE VBP VBS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ about 0.03 uA eco floor
+XNFLF VBP VBS FLF VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ about 0.2 uA full floor
+XNFLS FLF MODES VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* sink and cascode bias legs
+XPSB VBN VBP VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 unit to VBN
+XNSB VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1/10 of a sink
+XPCB VCN VBP VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ scaled part of VCN
+XPCF VCN VBPC VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ fixed part of VCN
+XNCB VCN VCN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNPB VCP VCN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPPB VCP VCP VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 4x the cascode density
+
+* disable
+XPDBC VBPC ENI VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNDBS VBS ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPDBP VBP ENI VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNDBN VBN ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNDCN VCN ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPDCP VCP ENI VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* soft-start discharge
+XNSS VREFD ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends noureg_bias

@@ -1,0 +1,52 @@
+* noureg_erramp: folded-cascode error amplifier, load-following stage 2
+.subckt noureg_erramp VIN VSS VREFD VFB GATE VOUT VBP VBN VCN VCP VBS MODES ENB ENI
+
+* input pair, n-well on the tail
+XPTAIL TAIL VBP VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=12 l=1 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 3 units of VBP, 1.1 uA at no load
+XPIN1 F1 VFB TAIL TAIL sky130_fd_pr__pfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ W/L 10, weak inversion, 2x area for offset
+XPIN2 F2 VREFD TAIL TAIL sky130_fd_pr__pfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ W/L 10, weak inversion, 2x area for offset
+
+* folding sinks
+XNSINK1 F1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=2 nf=10 ad=5.8 as=6.96 pd=46.9 ps=56.28 $ 10x VBN, long for offset
+XNSINK2 F2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=2 nf=10 ad=5.8 as=6.96 pd=46.9 ps=56.28 $ 10x VBN, long for offset
+
+* folded cascode
+XNCAS1 N1 VCN F1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=42.32 ps=63.48 $ gm_c about 7x gm1
+XNCAS2 M2 VCN F2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=42.32 ps=63.48 $ gm_c about 7x gm1, Cc path
+
+* cascoded mirror
+XPMIR1 A1 M2 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=32 l=1 nf=8 ad=4.64 as=5.22 pd=36.64 ps=41.22 $ wide for headroom at 30 uA
+XPMIR2 A2 M2 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=32 l=1 nf=8 ad=4.64 as=5.22 pd=36.64 ps=41.22 $ wide for headroom at 30 uA
+XPCAS1 N1 VCP A1 VIN sky130_fd_pr__pfet_g5v0d10v5 w=32 l=1 nf=8 ad=4.64 as=5.22 pd=36.64 ps=41.22 $ as the mirror
+XPCAS2 M2 VCP A2 VIN sky130_fd_pr__pfet_g5v0d10v5 w=32 l=1 nf=8 ad=4.64 as=5.22 pd=36.64 ps=41.22 $ as the mirror
+
+* stage 2 and GATE diode
+XNOUT GATE N1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=42.32 ps=63.48 $ N1 at 1.6 V for 1.3 mA
+XPDIODE GATE GATE VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=125 l=0.5 nf=25 ad=18.85 as=18.85 pd=12.54 ps=12.54 $ one pass unit, K = 12
+
+* stage 2 replica into VBP
+XNREP VBP N1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ I2/380 into VBP
+
+* compensation
+XCC VOUT CX sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF
+XRC CX F2 VSS sky130_fd_pr__res_high_po w=0.69 l=4 $ about 2 kOhm
+
+* minimum-load sink
+XNLOADE VOUT VBS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=48 l=2 nf=4 ad=6.96 as=8.7 pd=51.48 ps=64.35 $ about 2 uA, eco floor
+XNLOADF1 VOUT VBS SINKF VSS sky130_fd_pr__nfet_g5v0d10v5 w=640 l=2 nf=32 ad=92.8 as=95.7 pd=649.6 ps=669.9 $ with F2 about 80 uA, full floor
+XNLOADF2 VOUT VBS SINKF VSS sky130_fd_pr__nfet_g5v0d10v5 w=640 l=2 nf=32 ad=92.8 as=95.7 pd=649.6 ps=669.9
+XNLOADS SINKF MODES VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=3.48 pd=21.16 ps=25.74
+
+* disable
+XPGATEUP GATE ENI VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPMIRUP M2 ENI VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNN1DN N1 ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNTAILDN TAIL ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* wire loads
+CWN1 N1 VSS 20f
+XCN1 N1 VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ about 4 pF, holds the Cc loop under 12 MHz at 15 mA
+CWF1 F1 VSS 10f
+CWF2 F2 VSS 10f
+CWM2 M2 VSS 10f
+.ends noureg_erramp
