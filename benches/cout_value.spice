@@ -7,6 +7,7 @@ RSOURCE drive vout 1k
 XDUT vout 0 noureg_cout
 
 .control
+set num_threads=1
 ac lin 1 1meg 1meg
 let cout_pf = 1e12*imag(-i(vsource)/v(vout))/(2*pi*1meg)
 print cout_pf

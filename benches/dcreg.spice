@@ -21,8 +21,16 @@ ILOAD load 0 {iload}
 CEXT vout 0 {cext}
 
 .control
+set num_threads=1
 set wr_vecnames
 set wr_singlescale
+
+* operating point fallback
+* Run the transient fallback for 300 us, so the loop settles. Under ngbehavior=hsa every DC point
+* starts from a cold operating point, and where Newton, gmin and source stepping all fail, ngspice
+* runs a 10 us transient by default, which ends inside the soft start with VOUT below ground.
+optran 1 1 1 100n 300u 0
+
 save v(vout) i(vsense) @m.xdut.xloop.xcore.xbias.xmref.msky130_fd_pr__nfet_g5v0d10v5[id]
 
 * full mode, 0 to 15 mA

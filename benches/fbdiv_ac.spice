@@ -11,6 +11,7 @@ CPAIR vfb 0 20f
 CWIRE vfb 0 10f
 
 .control
+set num_threads=1
 op
 let ratio = v(vfb)/v(vout)
 let idiv_ua = -1e6*i(vsource)

@@ -18,6 +18,7 @@ XDUT vin 0 en mode vref vout noureg
 CEXT vout 0 {cext}
 
 .control
+set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(en) v(mode) v(vout) i(vsup) @m.xdut.xloop.xcore.xbias.xmref.msky130_fd_pr__nfet_g5v0d10v5[id]

@@ -19,6 +19,7 @@ ILOAD vout 0 PWL(0 0 160u 0 170u {iload})
 CEXT vout 0 {cext}
 
 .control
+set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(mode) v(vout) @m.xdut.xloop.xcore.xbias.xmref.msky130_fd_pr__nfet_g5v0d10v5[id]

@@ -9,6 +9,7 @@ RGATE drive gate 1k
 XDUT vin gate vout noureg_pass
 
 .control
+set num_threads=1
 dc VGATE 0 2.7 1m
 meas dc ipass_g03 find i(vout) at=0.3
 meas dc vgate_15ma find v(gate) when i(vout)=15m

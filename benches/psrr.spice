@@ -19,6 +19,13 @@ ILOAD vout 0 {iload}
 CEXT vout 0 {cext}
 
 .control
+set num_threads=1
+
+* operating point fallback
+* A failed operating point falls back to a 10 us transient, which ends inside the soft start. 300 us
+* lets the loop settle, and a dead bias stays dead for the check below.
+optran 1 1 1 100n 300u 0
+
 set wr_vecnames
 set wr_singlescale
 save v(vout) @m.xdut.xloop.xcore.xbias.xmref.msky130_fd_pr__nfet_g5v0d10v5[id]

@@ -10,6 +10,7 @@ XDUT vref vrefd 0 noureg_refdiv
 CPAIR vrefd 0 20f
 
 .control
+set num_threads=1
 tran 10n 120u
 meas tran vref_end find v(vref) at=115u
 meas tran vrefd_end find v(vrefd) at=115u

@@ -21,6 +21,7 @@ ILOAD load 0 PWL(0 0 160u 0 170u 1m 230u 1m 231u 15m 270u 15m 271u 1m)
 CEXT vout 0 {cext}
 
 .control
+set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(vout) i(vsense) @m.xdut.xloop.xcore.xbias.xmref.msky130_fd_pr__nfet_g5v0d10v5[id]

@@ -1,5 +1,5 @@
 * noureg_bias: beta multiplier, stage 1 unit current, EN and MODE logic
-.subckt noureg_bias VIN VSS EN MODE VREFD VBP VBN VCN VCP VBS MODES ENB ENI
+.subckt noureg_bias VIN VSS EN MODE VREFD VBP VBN VCN VCP VBS VBL MODES ENB ENI
 
 * beta multiplier, 1.1 uA core
 XPB1 VBPC VBPC VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -33,10 +33,10 @@ XPMD2 MODES MODEB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.122 as=0.
 XNMD2 MODES MODEB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * stage 1 unit current
-* VBP sums the MODE floor and the stage 2 replica from the amplifier.
+* VBP sums the MODE floor and the stage 2 replicas from the amplifier.
 XPREF VBP VBP VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ VBP unit
-XNFLE VBP VBS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ about 0.03 uA eco floor
-XNFLF VBP VBS FLF VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ about 0.2 uA full floor
+XNFLE VBP VBS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 7 nA eco floor, low for eco margin at 0 A
+XNFLF VBP VBS FLF VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ about 0.1 uA full floor
 XNFLS FLF MODES VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * sink and cascode bias legs
@@ -47,6 +47,13 @@ XPCF VCN VBPC VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.122 as=0.122 
 XNCB VCN VCN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XNPB VCP VCN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPPB VCP VCP VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 4x the cascode density
+
+* full sink bias
+* The full sink gates (about 5 pF) sit on their own diode, because their source steps with MODE and
+* would otherwise drag VBS and stall the core. The leg runs in full mode only.
+XPBLS BLS MODEB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ MODE switch, off in eco
+XPBL VBL VBPC BLS VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XPB2, 0.9 uA through the switch
+XNBL VBL VBL VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 3/4 of XMREF, sets the full sink near 75 uA
 
 * disable
 XPDBC VBPC ENI VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42

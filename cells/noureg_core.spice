@@ -3,6 +3,6 @@
 .include noureg_bias.spice
 
 .subckt noureg_core VIN VSS EN MODE VREFD VFB GATE VOUT
-XAMP VIN VSS VREFD VFB GATE VOUT VBP VBN VCN VCP VBS MODES ENB ENI noureg_erramp
-XBIAS VIN VSS EN MODE VREFD VBP VBN VCN VCP VBS MODES ENB ENI noureg_bias
+XAMP VIN VSS VREFD VFB GATE VOUT VBP VBN VCN VCP VBS VBL MODES ENB ENI noureg_erramp
+XBIAS VIN VSS EN MODE VREFD VBP VBN VCN VCP VBS VBL MODES ENB ENI noureg_bias
 .ends noureg_core

@@ -1,8 +1,8 @@
 * noureg_erramp: folded-cascode error amplifier, load-following stage 2
-.subckt noureg_erramp VIN VSS VREFD VFB GATE VOUT VBP VBN VCN VCP VBS MODES ENB ENI
+.subckt noureg_erramp VIN VSS VREFD VFB GATE VOUT VBP VBN VCN VCP VBS VBL MODES ENB ENI
 
 * input pair, n-well on the tail
-XPTAIL TAIL VBP VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=12 l=1 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 3 units of VBP, 1.1 uA at no load
+XPTAIL TAIL VBP VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=12 l=1 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 3 units of VBP, 0.9 uA at no load
 XPIN1 F1 VFB TAIL TAIL sky130_fd_pr__pfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ W/L 10, weak inversion, 2x area for offset
 XPIN2 F2 VREFD TAIL TAIL sky130_fd_pr__pfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ W/L 10, weak inversion, 2x area for offset
 
@@ -24,17 +24,28 @@ XPCAS2 M2 VCP A2 VIN sky130_fd_pr__pfet_g5v0d10v5 w=32 l=1 nf=8 ad=4.64 as=5.22 
 XNOUT GATE N1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=42.32 ps=63.48 $ N1 at 1.6 V for 1.3 mA
 XPDIODE GATE GATE VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=125 l=0.5 nf=25 ad=18.85 as=18.85 pd=12.54 ps=12.54 $ one pass unit, K = 12
 
-* stage 2 replica into VBP
-XNREP VBP N1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ I2/380 into VBP
+* stage 2 replicas into VBP
+* Each replica is capped from VBS. Uncapped, the N1 replica and the stage 1 bias form a local loop
+* whose gain passes 1 near 1 mA at ff, 85 C, and the extra unit current at 15 mA costs cascode headroom.
+XNREP VBP N1 REPS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.7 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ I2/67, most of the unit by 1 mA
+XNRLIM REPS VBS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32 $ as XMREF, caps XNREP near 1.1 uA
+XNREP2 VBP N1 REPS2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ I2/240, carries the high loads
+XNRLIM2 REPS2 VBS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=32 l=2 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48 $ 2x XMREF, caps XNREP2 near 2.2 uA
 
 * compensation
-XCC VOUT CX sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF
-XRC CX F2 VSS sky130_fd_pr__res_high_po w=0.69 l=4 $ about 2 kOhm
+XCC VOUT CX sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.8 pF
+XRC CX F2 VSS sky130_fd_pr__res_high_po w=2.85 l=1 $ about 260 Ohm, keeps the Cc branch corner high at 15 mA
+XCN1 N1 VSS sky130_fd_pr__cap_mim_m3_1 w=19 l=19 $ about 0.7 pF, with XCNK sets the Cc loop crossover
+
+* N1 start kick
+* XCNK returns to ENI, so N1 jumps most of the way to its working level when EN rises. In eco the
+* stage 1 current is tens of nA, and N1 would otherwise lag the soft start and overshoot.
+XCNK N1 ENI sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ about 0.3 pF
 
 * minimum-load sink
-XNLOADE VOUT VBS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=48 l=2 nf=4 ad=6.96 as=8.7 pd=51.48 ps=64.35 $ about 2 uA, eco floor
-XNLOADF1 VOUT VBS SINKF VSS sky130_fd_pr__nfet_g5v0d10v5 w=640 l=2 nf=32 ad=92.8 as=95.7 pd=649.6 ps=669.9 $ with F2 about 80 uA, full floor
-XNLOADF2 VOUT VBS SINKF VSS sky130_fd_pr__nfet_g5v0d10v5 w=640 l=2 nf=32 ad=92.8 as=95.7 pd=649.6 ps=669.9
+XNLOADE VOUT VBS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=84 l=2 nf=7 ad=13.92 as=13.92 pd=100.64 ps=100.64 $ about 6 uA, eco floor
+XNLOADF1 VOUT VBL SINKF VSS sky130_fd_pr__nfet_g5v0d10v5 w=640 l=2 nf=32 ad=92.8 as=95.7 pd=649.6 ps=669.9 $ with F2 about 75 uA, full floor
+XNLOADF2 VOUT VBL SINKF VSS sky130_fd_pr__nfet_g5v0d10v5 w=640 l=2 nf=32 ad=92.8 as=95.7 pd=649.6 ps=669.9
 XNLOADS SINKF MODES VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=3.48 pd=21.16 ps=25.74
 
 * disable
@@ -45,7 +56,6 @@ XNTAILDN TAIL ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29
 
 * wire loads
 CWN1 N1 VSS 20f
-XCN1 N1 VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ about 4 pF, holds the Cc loop under 12 MHz at 15 mA
 CWF1 F1 VSS 10f
 CWF2 F2 VSS 10f
 CWM2 M2 VSS 10f

@@ -15,6 +15,7 @@ until the cascode left saturation, and stage 1 lost its gain.
 Fix
 ---
 
-The replica now passes about 1/380 of stage 2 current (``XNREP`` at w 0.42 um, l 4 um), the mirror
-is 32 um wide, and the VCP diode runs at four times the cascode's current density. The cascode
-current now goes from about 3.5 uA at no load to about 29 uA at 15 mA.
+In the first cut the replica passed about 1/380 of stage 2 current, the mirror was made 32 um wide,
+and the VCP diode runs at four times the cascode's current density. The cascode current then went
+from about 3.5 uA at no load to about 29 uA at 15 mA. The second cut gives the replica more gain
+and caps it instead, which is described in the note on the replica's own loop.

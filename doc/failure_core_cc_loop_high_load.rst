@@ -14,7 +14,8 @@ it put w_p2 near 75 MHz, where the cascode corner and the GATE pole add too much
 Fix
 ---
 
-A MIM capacitor of about 4 pF from N1 to VSS (``XCN1``) slows stage 2's drive and holds w_p2 near
-11 MHz at 15 mA. The full-mode margin is then 48.8 to 67.3 deg at every load with 0 and 100 pF
-external. The same capacitor limits the slew rate at N1, which is what makes the load step miss
-(see ``signoff/pending``).
+A MIM capacitor of about 4 pF from N1 to VSS (``XCN1``) slowed stage 2's drive and held w_p2 near
+11 MHz at 15 mA. The full-mode margin was then 50.0 to 67.1 deg at every load with 0 and 100 pF
+external (``runs/01``). The same capacitor limited the slew rate at N1, and the load step missed
+by far. The second cut balances a smaller N1 capacitor against more stage 1 current (see the note
+on the load step).
