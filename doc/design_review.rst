@@ -3,7 +3,8 @@ Design review
 
 The plan was read against the specification before any circuit was drawn. The reviewers had no part
 in the plan and worked concrete cases through it by hand, reporting only faults they could show. The
-plan was fixed before design started. A second reading of the fixed plan added three cases (R1 to R3).
+plan was fixed before design started. A second reading of the fixed plan added three cases (R1 to R3), and one more
+(D1) turned up while the benches were run.
 Each case that held is kept here with its severity, what was built, and the testbench, row or test
 that covers it now. Figures are from the schematic and name the run that made them (see ``runs/``).
 
@@ -96,16 +97,19 @@ that covers it now. Figures are from the schematic and name the run that made th
        branch, the margin at 0 A was 29.8 deg with no external capacitor and 21.4 deg with 100 pF
        (``runs/04``).
      - breaks pm_full at 0 A
-     - A replica of stage 2 (``XNREP``, about 1/380 of its current) adds into the stage 1 bias node,
-       so stage 1, the crossover and gm_c / Cc follow the load. FIGURES_R1
+     - Two replicas of stage 2 (``XNREP`` and ``XNREP2``, 1/67 and 1/240 of its current, capped
+       near 1.1 and 2.2 uA) add into the stage 1 bias node, so stage 1, the crossover and gm_c / Cc
+       follow the load. At 0 A the margin is now 58.0 and 52.2 deg at tt with 0 and 100 pF, and
+       44.0 deg at ff_hot with 100 pF, which is still short (``runs/06``, ``runs/08``).
      - row ``pm_full_no_load`` of the project's own configuration; pm_full
    * - R2
      - MODE scales only stage 1, so in eco mode at 1 mA the cascode runs on its small eco current
        while stage 2, Cc and the output pole are as in full mode. With stage 1 held at its eco floor
        (0.19 uA a cascode branch), the margin at 1 mA was 13.5 deg (``runs/03``).
      - breaks pm_eco at 1 mA
-     - The same replica acts in eco mode, so the eco cascode current also follows the load.
-       FIGURES_R2
+     - The same replicas act in eco mode, so the eco cascode current also follows the load.
+       At 1 mA the margin is now 47.5 to 57.4 deg over the three corners (``runs/06``,
+       ``runs/08``).
      - row ``pm_eco_top_load`` of the project's own configuration; pm_eco
    * - R3
      - ``dcreg`` refused any figure when VOUT was more than 1 % (12 mV) off, but the mismatch rows
@@ -117,3 +121,12 @@ that covers it now. Figures are from the schematic and name the run that made th
        the loop is not regulating. Otherwise it always prints ``vout_min`` and ``vout_max``, and a
        sample with no figure fails its row.
      - tests ``test_sample_four_percent_low_is_still_judged`` and ``test_loop_not_regulating``
+   * - D1
+     - Found while designing. With VIN fed through 1 Ohm, stage 2 current moves the pass device's
+       source, a second path from N1 to VOUT that the gate break leaves closed. It is positive, and
+       where the main loop gain passes about 200 it turns the sign the probe reads at low frequency,
+       so no margin was printed at any full-mode load.
+     - no figure for pm_full and pm_eco
+     - The loop testbench feeds VIN with no source resistance. The 1 Ohm source stays in every
+       transient testbench, and the ``loopsign`` kick through 1 Ohm dies out in both modes.
+     - ``loop``; ``step``, ``startup``, ``modestep``, ``loopsign``
