@@ -27,32 +27,34 @@ XPDIODE GATE GATE VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=125 l=0.5 nf=25 ad=18.8
 * stage 2 replicas into VBP
 * Each replica is capped from VBS. Uncapped, the N1 replica and the stage 1 bias form a local loop
 * whose gain passes 1 near 1 mA at ff, 85 C, and the extra unit current at 15 mA costs cascode headroom.
-XNREP VBP N1 REPS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.7 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ I2/67, most of the unit by 1 mA
+* XNREP is 0.9 long because at 0.7 its threshold spread let it carry three times as much at ff, 85 C
+* as at ss, -40 C, and that stage 1 current cost phase margin at no load with the external capacitor.
+XNREP VBP N1 REPS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.9 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ I2/55 at no load, I2/120 at 1 mA
 XNRLIM REPS VBS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32 $ as XMREF, caps XNREP near 1.1 uA
-XNREP2 VBP N1 REPS2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ I2/240, carries the high loads
-XNRLIM2 REPS2 VBS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=32 l=2 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48 $ 2x XMREF, caps XNREP2 near 2.2 uA
+XNREP2 VBP N1 REPS2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=2.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ I2/140, carries the high loads
+XNRLIM2 REPS2 VBS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=24 l=2 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ 1.5x XMREF, caps XNREP2 near 1.7 uA
 
 * compensation
 XCC VOUT CX sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.8 pF
 XRC CX F2 VSS sky130_fd_pr__res_high_po w=2.85 l=1 $ about 260 Ohm, keeps the Cc branch corner high at 15 mA
-XCN1 N1 VSS sky130_fd_pr__cap_mim_m3_1 w=19 l=19 $ about 0.7 pF, with XCNK sets the Cc loop crossover
+XCN1 N1 VSS sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5 $ about 0.85 pF, with XCNK sets the Cc loop crossover
 
 * N1 start kick
 * XCNK returns to ENI, so N1 jumps most of the way to its working level when EN rises. In eco the
 * stage 1 current is tens of nA, and N1 would otherwise lag the soft start and overshoot.
-XCNK N1 ENI sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ about 0.3 pF
+XCNK N1 ENI sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ about 0.25 pF, more overshoots at ff
 
 * minimum-load sink
 XNLOADE VOUT VBS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=84 l=2 nf=7 ad=13.92 as=13.92 pd=100.64 ps=100.64 $ about 6 uA, eco floor
 XNLOADF1 VOUT VBL SINKF VSS sky130_fd_pr__nfet_g5v0d10v5 w=640 l=2 nf=32 ad=92.8 as=95.7 pd=649.6 ps=669.9 $ with F2 about 75 uA, full floor
-XNLOADF2 VOUT VBL SINKF VSS sky130_fd_pr__nfet_g5v0d10v5 w=640 l=2 nf=32 ad=92.8 as=95.7 pd=649.6 ps=669.9
-XNLOADS SINKF MODES VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=3.48 pd=21.16 ps=25.74
+XNLOADF2 VOUT VBL SINKF VSS sky130_fd_pr__nfet_g5v0d10v5 w=640 l=2 nf=32 ad=92.8 as=95.7 pd=649.6 ps=669.9 $ second half of the full sink
+XNLOADS SINKF MODES VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=3.48 pd=21.16 ps=25.74 $ full sink switch, low drop
 
 * disable
-XPGATEUP GATE ENI VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPMIRUP M2 ENI VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNN1DN N1 ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNTAILDN TAIL ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPGATEUP GATE ENI VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ GATE to VIN with EN low
+XPMIRUP M2 ENI VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror off with EN low
+XNN1DN N1 ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ N1 to VSS with EN low
+XNTAILDN TAIL ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail to VSS with EN low
 
 * wire loads
 CWN1 N1 VSS 20f
