@@ -44,13 +44,14 @@ that covers it now. Figures are from the schematic and name the run that made th
        a 3 MHz crossover, 1 to 15 mA in 1 us into 100 pF sags 131 mV.
      - breaks undershoot, risks psrr
      - Budget of w_p2 x w_c above 2.6e15 s^-2 at 89 pF, with the GATE pole and gm_c / Cc near
-       40 MHz from 1 mA up.
+       40 MHz from 1 mA up. The undershoot is 78.6 mV at worst, at ff_hot (``runs/12``).
      - ``step``; ``psrr``
    * - 5
      - With K near 375 the GATE pole at zero load falls to 183 kHz in full mode and 13 kHz in eco.
      - breaks pm_full, pm_eco at 0 A
-     - K = 12 and a minimum-load sink in ``noureg_erramp`` that MODE scales, about 80 uA in full
-       mode and 2 uA in eco mode.
+     - K = 12 and a minimum-load sink in ``noureg_erramp`` that MODE scales, about 75 uA in full
+       mode and 6 uA in eco mode. The margin at 0 A is 53.8 deg or more in full mode, and 42.0 deg
+       in eco mode at ff_hot with 100 pF, which is still open (``runs/12``).
      - pm_full and pm_eco at 0 A; ``iq``
    * - 6
      - Scaling stage 2 with MODE moves GATE by about 130 mV, so the pass current jumps at the switch.
@@ -78,7 +79,8 @@ that covers it now. Figures are from the schematic and name the run that made th
        with only 1.5 uA, ending 1.3 % off over the settling window.
      - risks startup_settle
      - A 20.2 pF soft-start capacitor on VREFD in ``noureg_refdiv`` (time constant 6.05 us at tt),
-       discharged while EN is low.
+       discharged while EN is low. In eco mode the output settles within 0.105 % and overshoots
+       4.32 % at worst (``runs/12``).
      - ``refdiv_ss``; ``startup`` at mode 0
    * - 10
      - With EN rising at 10 us, a 200 us run ends before the settling window and the bias sample.
@@ -97,10 +99,10 @@ that covers it now. Figures are from the schematic and name the run that made th
        branch, the margin at 0 A was 29.8 deg with no external capacitor and 21.4 deg with 100 pF
        (``runs/04``).
      - breaks pm_full at 0 A
-     - Two replicas of stage 2 (``XNREP`` and ``XNREP2``, 1/67 and 1/240 of its current, capped
-       near 1.1 and 2.2 uA) add into the stage 1 bias node, so stage 1, the crossover and gm_c / Cc
-       follow the load. At 0 A the margin is now 58.0 and 52.2 deg at tt with 0 and 100 pF, and
-       44.0 deg at ff_hot with 100 pF, which is still short (``runs/06``, ``runs/08``).
+     - Two replicas of stage 2 (``XNREP`` and ``XNREP2``, about 1/55 and 1/140 of its current,
+       capped near 1.1 and 1.7 uA) add into the stage 1 bias node, so stage 1, the crossover and gm_c / Cc
+       follow the load. At 0 A the margin is now 53.8 deg or more at every corner with 0 and
+       100 pF (``runs/12``).
      - row ``pm_full_no_load`` of the project's own configuration; pm_full
    * - R2
      - MODE scales only stage 1, so in eco mode at 1 mA the cascode runs on its small eco current
@@ -108,8 +110,7 @@ that covers it now. Figures are from the schematic and name the run that made th
        (0.19 uA a cascode branch), the margin at 1 mA was 13.5 deg (``runs/03``).
      - breaks pm_eco at 1 mA
      - The same replicas act in eco mode, so the eco cascode current also follows the load.
-       At 1 mA the margin is now 47.5 to 57.4 deg over the three corners (``runs/06``,
-       ``runs/08``).
+       At 1 mA the margin is now 47.7 deg or more at every corner (``runs/12``).
      - row ``pm_eco_top_load`` of the project's own configuration; pm_eco
    * - R3
      - ``dcreg`` refused any figure when VOUT was more than 1 % (12 mV) off, but the mismatch rows

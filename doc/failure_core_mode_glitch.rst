@@ -15,4 +15,4 @@ Fix
 ---
 
 The full sink now has its own bias diode (``XNBL`` on VBL), fed from the beta multiplier in full
-mode only. The disturbance is now under 10 mV at tt.
+mode only. The disturbance is now 12.2 mV at worst, at ff_hot (``runs/12``).

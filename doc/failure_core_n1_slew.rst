@@ -14,8 +14,8 @@ until the pass current caught up.
 Fix
 ---
 
-The N1 capacitor is now about 0.7 pF. To keep the Cc loop stable with it, stage 1 carries more
+The N1 capacitor is now about 0.85 pF. To keep the Cc loop stable with it, stage 1 carries more
 current from 1 mA up, and Rc is about 260 Ohm, which puts the corner of the Cc branch,
 (Rc + 1/gm_c) Cc, above the crossover. Removing the N1 capacitor outright made the loop oscillate,
 because the Cc loop then crossed over above the cascode and mirror poles. The undershoot is now
-about 70 mV at tt (figures in the README).
+71 to 79 mV over the corners (``runs/12``).

@@ -8,17 +8,19 @@ capacitor is inside the macro, and the load may add up to 100 pF more. MODE sele
 15 mA) or eco mode (0 to 1 mA, lower quiescent current).
 
 ```
-  VIN ─┬───────────────┬──────────────────────────────┬─────────────┐
-       │          ┌────┴─────────────────────┐        │             │
-  EN ──┤ ┌──────┐ │ stage 1        stage 2   │  GATE  │ ┌───────┐   │
-  MODE ┴►│ bias ├►│ PMOS pair,     NMOS CS,  ├────────┴►│ pass  ├───┴──┬────────┬──► VOUT
-         └──────┘ │ folded casc.   PMOS diode│          │ PMOS  │      │        │
-                  └──▲────▲─────▲────────────┘          └───────┘      │     100 pF
-                     │    │VREFD│VFB                                   │
-                     │  refdiv  fbdiv ◄──────────────────────────────────┤
-                     │  + Css   + Cff                                  │
-                     └───── Rc ── Cc ──────────────────────────────────┘
-  VREF 1.25 V ──► refdiv
+                     +------------------- noureg_core -------------------+
+  EN, MODE --------->| bias: beta multiplier, start-up, EN and MODE logic |
+                     |                                                    |
+  VREFD ------------>| stage 1: PMOS pair,   N1  stage 2: NMOS common     |  GATE   +-------------+
+  VFB  ------------->| folded cascode,     ----> source into a PMOS diode |-------->| pass PMOS   |
+                     | PMOS mirror                from VIN (K = 12)       |         | VIN to VOUT |
+                     |    ^ folding node                                  |         +------+------+
+                     +----|-----------------------------------------------+                |
+                          +---- Rc ---- Cc ------------------------------------------------+
+                                                                                           |
+  VREF 1.25 V --> refdiv (x 0.48, soft-start Css) --> VREFD                                +--> VOUT
+                                             VFB <-- fbdiv (x 0.5, Cff) <------------------+
+                                                     cout 100 pF --------------------------+
 ```
 
 The core (`noureg_core`) holds the error amplifier and its bias. The pass device, the two dividers and
@@ -30,33 +32,35 @@ and temperature.
 ## Results
 
 All figures come from the schematic of every block (no layout is drawn yet), with junction areas and
-estimated wire loads. The typical column is `runs/06-second-cut-tt.txt`, the two corner columns are
-`runs/08-second-cut-corners.txt`, and the mismatch rows are `runs/10-signoff-run.txt`. Each entry is
-the worst case over the row's loads, modes, external capacitors and temperatures at that corner.
-Corners are tt (2.5 V, 27 C), ss_cold (ss, 2.2 V, -40 C, high R and C) and ff_hot (ff, 2.7 V,
-85 C, low R and C), and the output rows also run at -40, 27 and 85 C at each corner.
+estimated wire loads, and were made by the whole sign-off run recorded in `runs/12-signoff-run.txt`.
+Each entry is the worst case over the row's loads, modes, external capacitors and temperatures at
+that corner. Corners are tt (2.5 V, 27 C), ss_cold (ss, 2.2 V, -40 C, high R and C) and ff_hot
+(ff, 2.7 V, 85 C, low R and C), and the output rows also run at -40, 27 and 85 C at each corner.
+The mismatch rows take 30 fixed-seed samples at each corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Output, lowest over line, load and mode | at least 1.164 V | 1.1842 V | 1.1786 V | 1.1865 V | met |
-| Output, highest over line, load and mode | at most 1.236 V | 1.2013 V | 1.2011 V | 1.2013 V | met |
-| Output with mismatch, mean less 3 sigma | at least 1.164 V | MM_MIN_TT | MM_MIN_SS | MM_MIN_FF | **missed** |
-| Output with mismatch, mean plus 3 sigma | at most 1.236 V | MM_MAX_TT | MM_MAX_SS | MM_MAX_FF | **missed** |
-| Quiescent current, full mode | at most 110 uA | 96.3 uA | | | met |
-| Quiescent current, eco mode | at most 12 uA (stretch 8 uA) | 10.5 uA | | | met, stretch missed |
-| Phase margin, full mode, 0 to 15 mA | at least 45 deg | 48.0 deg | 47.8 deg | 44.0 deg | **missed** at ff_hot, 0 A, 100 pF external |
-| Phase margin, eco mode, 0 to 1 mA | at least 45 deg | 47.2 deg | 45.8 deg | 36.9 deg | **missed** at ff_hot, 0 A and 10 uA, 100 pF external |
-| Undershoot, 1 to 15 mA in 1 us | at most 80 mV | 73.8 mV | 70.5 mV | 71.9 mV | met |
-| PSRR at 100 kHz, 8 mA | at least 26 dB (stretch 34 dB) | 39.8 dB | 38.2 dB | 40.9 dB | met, stretch met |
-| Start-up, deviation 150 to 200 us after EN | at most 1 % | 0.053 % | 0.057 % | 0.111 % | met |
-| Start-up overshoot | under 5 % | 1.44 % | 4.59 % | 2.88 % | met |
+| Output, lowest over line, load and mode | at least 1.164 V | 1.1892 V | 1.1852 V | 1.1908 V | met |
+| Output, highest over line, load and mode | at most 1.236 V | 1.2012 V | 1.2011 V | 1.2012 V | met |
+| Output with mismatch, mean less 3 sigma | at least 1.164 V | 1.0967 V | 1.0763 V | 1.1078 V | **missed** |
+| Output with mismatch, mean plus 3 sigma | at most 1.236 V | 1.2865 V | 1.2950 V | 1.2808 V | **missed** |
+| Quiescent current, full mode | at most 110 uA | 94.1 uA | | | met |
+| Quiescent current, eco mode | at most 12 uA (stretch 8 uA) | 10.4 uA | | | met, stretch missed |
+| Phase margin, full mode, 0 to 15 mA | at least 45 deg | 47.9 deg | 48.6 deg | 48.9 deg | met |
+| Phase margin, eco mode, 0 to 1 mA | at least 45 deg | 48.9 deg | 47.3 deg | 42.0 deg | **missed** at ff_hot, 0 A, 100 pF external |
+| Undershoot, 1 to 15 mA in 1 us | at most 80 mV | 77.8 mV | 71.1 mV | 78.6 mV | met |
+| PSRR at 100 kHz, 8 mA | at least 26 dB (stretch 34 dB) | 40.4 dB | 38.2 dB | 41.8 dB | met, stretch met |
+| Start-up, deviation 150 to 200 us after EN | at most 1 % | 0.051 % | 0.055 % | 0.104 % | met |
+| Start-up overshoot | under 5 % | 4.32 % | 4.13 % | 4.31 % | met |
 | Bias current 200 us after EN | at least 0.1 uA | 1.11 uA | 0.785 uA | 1.50 uA | met |
-| Output step on a MODE change at 1 mA | at most 60 mV | 8.27 mV | 5.26 mV | 11.2 mV | met |
+| Output step on a MODE change at 1 mA | at most 60 mV | 8.72 mV | 5.36 mV | 12.2 mV | met |
 | Model undershoot against the transistors | within 20 % | | | | not built |
 | Model self-checks failed | none | | | | not built |
 
-The two phase-margin rows of the project's own configuration, full mode at no load and eco mode at
-1 mA, follow from the table above. Every open row is listed with its reason in `signoff/pending`.
+The output spread under mismatch is about 30 mV a sigma, mostly from the stage 1 mirror, whose gm
+is six to eight times the input pair's. The project's own configuration adds two margin rows from
+the design review, full mode at no load (53.8 deg worst, at ff_hot) and eco mode at 1 mA (47.7 deg
+worst, at ff_hot), and both are met. Every open row is listed with its reason in `signoff/pending`.
 
 ## Usage
 
