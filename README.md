@@ -62,6 +62,11 @@ is six to eight times the input pair's. The project's own configuration adds two
 the design review, full mode at no load (53.8 deg worst, at ff_hot) and eco mode at 1 mA (47.7 deg
 worst, at ff_hot), and both are met. Every open row is listed with its reason in `signoff/pending`.
 
+Thin-oxide devices sit only on the input pair, its folding sinks and their bias. At ff_hot those
+nodes stay at or below 1.46 V with EN low, through start-up from EN and through a VIN ramp from
+0 to 2.7 V, against the 1.95 V bound (`runs/13-oxide-check.txt`). The other corners were not run
+for this check.
+
 ## Usage
 
 ```
