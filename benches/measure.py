@@ -187,8 +187,13 @@ def check_operating_point(vout, ibias, band):
 
 
 def check_quiet_spell(times, vout, ibias, start, stop, band=DC_BAND):
-    """Before an event the loop must regulate and the bias must run, or its response says nothing."""
-    check_operating_point(average(times, vout, start, stop), min(abs(value) for value in window(times, ibias, start, stop)[1]), band)
+    """Before an event the loop must regulate and the bias must run, or its response says nothing.
+
+    Returns the mean output over the spell, the level that the event is measured from.
+    """
+    settled = average(times, vout, start, stop)
+    check_operating_point(settled, min(abs(value) for value in window(times, ibias, start, stop)[1]), band)
+    return settled
 
 
 def read_operating_point(folder, name, band):
@@ -363,8 +368,7 @@ def measure_step(folder):
     vout, load, ibias = (column(table, label, name) for label in ("v(vout)", "i(vsense)", "ibias"))
     step, release = expect_edges(edges(times, load, "i(vsense)", 1e-3), [1, -1], "the load")
 
-    settled = average(times, vout, step - QUIET_LEAD - QUIET_SPAN, step - QUIET_LEAD)
-    check_quiet_spell(times, vout, ibias, step - QUIET_LEAD - QUIET_SPAN, step - QUIET_LEAD)
+    settled = check_quiet_spell(times, vout, ibias, step - QUIET_LEAD - QUIET_SPAN, step - QUIET_LEAD)
     undershoot = settled - lowest(times, vout, step - QUIET_LEAD, release - QUIET_LEAD)
     overshoot = highest(times, vout, release - QUIET_LEAD, times[-1]) - settled
     return [("undershoot_mv", undershoot * 1e3), ("overshoot_mv", overshoot * 1e3)], []
