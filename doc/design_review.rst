@@ -23,7 +23,7 @@ that covers it now. Figures are from the schematic and name the run that made th
      - breaks pm_full, risks pm_eco
      - Units of 0.69 x 100 um (69 um2) and a MIM capacitor across each half of ``noureg_fbdiv``, the
        lower one made smaller by the tap's own load. The tap stays within -0.41 to +0.69 % and 1 deg
-       of its DC ratio up to 20 MHz at tt.
+       of its DC ratio up to 20 MHz at tt (``runs/14``).
      - ``fbdiv_ac``; pm_full, pm_eco
    * - 2
      - A stage 2 at a MODE-fixed current can't swing GATE from 0.3 V (15 mA, ss, -40 C) to 2.0 V (no
@@ -78,7 +78,7 @@ that covers it now. Figures are from the schematic and name the run that made th
      - In eco at no load with 200 pF the loop leaves slew about 145 mV short and bleeds the overshoot
        with only 1.5 uA, ending 1.3 % off over the settling window.
      - risks startup_settle
-     - A 20.2 pF soft-start capacitor on VREFD in ``noureg_refdiv`` (time constant 6.05 us at tt),
+     - A 20.2 pF soft-start capacitor on VREFD in ``noureg_refdiv`` (time constant 6.05 us at tt, ``runs/14``),
        discharged while EN is low. In eco mode the output settles within 0.105 % and overshoots
        4.32 % at worst (``runs/12``).
      - ``refdiv_ss``; ``startup`` at mode 0
@@ -91,7 +91,7 @@ that covers it now. Figures are from the schematic and name the run that made th
      - The internal 100 pF is 89 pF at the low capacitor corner and 112 pF at the high one.
      - risks undershoot
      - Budgets take 89 pF for the undershoot and 212 pF for stability. ``cout_value`` reads 99.99,
-       112.2 and 88.43 pF at tt, ss_cold and ff_hot.
+       112.2 and 88.43 pF at tt, ss_cold and ff_hot (``runs/14``).
      - ``step`` and the margin rows at ss_cold and ff_hot
    * - R1
      - In full mode at no load, stage 2 current falls with the pass current, so the output pole

@@ -19,3 +19,6 @@ In the first cut the replica passed about 1/380 of stage 2 current, the mirror w
 and the VCP diode runs at four times the cascode's current density. The cascode current then went
 from about 3.5 uA at no load to about 29 uA at 15 mA. The second cut gives the replica more gain
 and caps it instead, which is described in the note on the replica's own loop.
+
+Figures in this note that name no other run come from schematic design runs whose outputs were
+not kept (``runs/15``).

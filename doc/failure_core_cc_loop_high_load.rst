@@ -19,3 +19,6 @@ A MIM capacitor of about 4 pF from N1 to VSS (``XCN1``) slowed stage 2's drive a
 external (``runs/01``). The same capacitor limited the slew rate at N1, and the load step missed
 by far. The second cut balances a smaller N1 capacitor against more stage 1 current (see the note
 on the load step).
+
+Figures in this note that name no other run come from schematic design runs whose outputs were
+not kept (``runs/15``).

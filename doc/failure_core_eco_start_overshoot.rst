@@ -18,3 +18,6 @@ Fix
 A 0.3 pF capacitor from N1 to ENI (``XCNK``) lifts N1 most of the way to its working level when EN
 rises. The third cut trimmed the kick to 0.25 pF, and the eco overshoot is now 4.1 to 4.3 % over the
 corners (``runs/12``).
+
+Figures in this note that name no other run come from schematic design runs whose outputs were
+not kept (``runs/15``).

@@ -17,3 +17,6 @@ Fix
 Stage 1 was rebuilt with long folding sinks and a cascoded mirror of wider devices, which brings
 the open-loop gain to 70 to 90 dB (``erramp_ol`` at tt, 0 to 15 mA). Eco mode at no load now
 regulates at 1.2008 V.
+
+Figures in this note that name no other run come from schematic design runs whose outputs were
+not kept (``runs/15``).

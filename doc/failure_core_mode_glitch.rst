@@ -16,3 +16,6 @@ Fix
 
 The full sink now has its own bias diode (``XNBL`` on VBL), fed from the beta multiplier in full
 mode only. The disturbance is now 12.2 mV at worst, at ff_hot (``runs/12``).
+
+Figures in this note that name no other run come from schematic design runs whose outputs were
+not kept (``runs/15``).

@@ -17,3 +17,6 @@ Fix
 
 The replica is split in two (``XNREP`` and ``XNREP2``), and each is capped by a device on VBS, near
 1.1 uA and 2.2 uA. Stage 1 gains most of its current by 1 mA and can't run away above that.
+
+Figures in this note that name no other run come from schematic design runs whose outputs were
+not kept (``runs/15``).

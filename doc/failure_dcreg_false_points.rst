@@ -24,3 +24,6 @@ Fix
 loop to settle. The fallback runs only where the ordinary methods have failed, and at 2.2 V and
 9 mA it gives 1.1978387 V against 1.1978407 V from Newton. A dead or latched state would stay dead
 in the fallback too, so the operating-point check still catches it.
+
+Figures in this note that name no other run come from schematic design runs whose outputs were
+not kept (``runs/15``).

@@ -37,7 +37,7 @@ Fix
 
 We made the lower capacitor smaller by that load, 20.7 x 20.7 um (0.87 pF) against 22 x 22 um
 (0.98 pF) for the upper one. Both top plates now face VFB, so the bottom plate's parasitic lands on
-VOUT and VSS instead of the tap.
+VOUT and VSS instead of the tap. The tap now reads as below (schematic, ``runs/14``).
 
 ============  ==================  =================  ==================
 Corner        Gain error, 1 kHz   At 20 MHz          Phase, 1 kHz
@@ -49,8 +49,9 @@ ff_hot        -0.15 to +0.44 %    +0.44 %            -0.03 to +0.75 deg
 ============  ==================  =================  ==================
 
 The remaining lead of about 1 deg at 20 MHz comes from the resistive part of the poly line's load
-on the tap, which no capacitor can cancel. The crossings of high R with low C and of low R with
-high C, at -40 C and 85 C, stayed within -0.53 to +0.73 % and 1.1 deg.
+on the tap, which no capacitor can cancel. An earlier run at the crossings of high R with low C and of low R with
+high C, at -40 C and 85 C, gave -0.53 to +0.73 % and 1.1 deg. It was not kept, so the crossings
+stay on the open list until they are run again and recorded.
 
 Each 10 fF of tap load beyond the 20 fF assumed for the input pair moves the high-frequency ratio
 by about -0.5 %. When the core's pair is sized, the lower capacitor should be trimmed to match
