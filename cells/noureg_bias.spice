@@ -1,5 +1,5 @@
 * noureg_bias: beta multiplier, stage 1 unit current, EN and MODE logic
-.subckt noureg_bias VIN VSS EN MODE VREFD VBP VBN VCN VCP VBS VBL MODES ENB ENI
+.subckt noureg_bias VIN VSS EN MODE VREFD VOUT VBP VBN VCN VCP VBS VBL MODES ENB ENI
 
 * beta multiplier, 1.1 uA core
 XPB1 VBPC VBPC VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror top, long for matching
@@ -35,9 +35,17 @@ XNMD2 MODES MODEB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=16 ad=0.122 as=0
 * stage 1 unit current
 * VBP sums the MODE floor and the stage 2 replicas from the amplifier.
 XPREF VBP VBP VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ VBP unit
-XNFLE VBP VBS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 7 nA eco floor, low for eco margin at 0 A
+XNFLE VBP VBS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=13 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 5 nA eco floor, low for eco margin at 0 A, above the leakage at ff and 85 C
 XNFLF VBP VBS FLF VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ about 40 nA full floor, low for no-load margin
 XNFLS FLF MODES VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ full floor switch
+
+* start-up boost
+* While VOUT is below about 1 V, BOOST holds the full floor on in eco mode too, because at ss and
+* -40 C the eco floor alone takes about 90 us to lift N1 to where stage 2 conducts.
+XPDET BOOST VBPC VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak pull-up, about 40 nA
+XNDET BOOST VOUT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ VOUT sense, trips near one threshold
+XNDETE BOOST ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ boost off with EN low
+XNFLB FLF BOOST VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boost switch beside XNFLS
 
 * sink and cascode bias legs
 XPSB VBN VBP VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 unit to VBN

@@ -4,5 +4,5 @@
 
 .subckt noureg_core VIN VSS EN MODE VREFD VFB GATE VOUT
 XAMP VIN VSS VREFD VFB GATE VOUT VBP VBN VCN VCP VBS VBL MODES ENB ENI noureg_erramp
-XBIAS VIN VSS EN MODE VREFD VBP VBN VCN VCP VBS VBL MODES ENB ENI noureg_bias
+XBIAS VIN VSS EN MODE VREFD VOUT VBP VBN VCN VCP VBS VBL MODES ENB ENI noureg_bias
 .ends noureg_core

@@ -45,7 +45,7 @@ XCN1 N1 VSS sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5 $ about 0.85 pF, with XCNK 
 XCNK N1 ENI sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ about 0.25 pF, more overshoots at ff
 
 * minimum-load sink
-XNLOADE VOUT VBS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=84 l=2 nf=7 ad=13.92 as=13.92 pd=100.64 ps=100.64 $ about 6 uA, eco floor
+XNLOADE VOUT VBS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=100 l=2 nf=8 ad=14.5 as=16.24 pd=104.32 ps=116.84 $ about 7 uA, eco floor, sets the output pole at 0 A
 XNLOADF1 VOUT VBL SINKF VSS sky130_fd_pr__nfet_g5v0d10v5 w=640 l=2 nf=32 ad=92.8 as=95.7 pd=649.6 ps=669.9 $ with F2 about 75 uA, full floor
 XNLOADF2 VOUT VBL SINKF VSS sky130_fd_pr__nfet_g5v0d10v5 w=640 l=2 nf=32 ad=92.8 as=95.7 pd=649.6 ps=669.9 $ second half of the full sink
 XNLOADS SINKF MODES VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=3.48 pd=21.16 ps=25.74 $ full sink switch, low drop
