@@ -5,6 +5,7 @@ Noureg output offset shares of the matched groups, at both ends of the load rang
 
 * The kit models mismatch as a threshold shift alone, so each group's share is the output's
 * sensitivity to a 1 mV threshold step on one device of the group, times the group's sigma.
+* Each step is taken from the device's own threshold, so the bench also runs under mismatch.
 * Device probes need the schematic (signoff sim ... --schematic).
 
 VSUP sup 0 {vdd}
@@ -42,31 +43,51 @@ let current = @m.xdut.xloop.xcore.xamp.xpmir1.msky130_fd_pr__pfet_g5v0d10v5[id]
 let gmid = @m.xdut.xloop.xcore.xamp.xpmir1.msky130_fd_pr__pfet_g5v0d10v5[gm]/@m.xdut.xloop.xcore.xamp.xpmir1.msky130_fd_pr__pfet_g5v0d10v5[id]
 echo "i_mirror_full_0 = $&current"
 echo "gmid_mirror_full_0 = $&gmid"
-alter @m.xdut.xloop.xcore.xamp.xpin1.msky130_fd_pr__pfet_01v8[delvto]=1e-3
+let threshold = @m.xdut.xloop.xcore.xamp.xpin1.msky130_fd_pr__pfet_01v8[delvto]
+let stepped = threshold + 1e-3
+set stepped = "$&stepped"
+set threshold = "$&threshold"
+alter @m.xdut.xloop.xcore.xamp.xpin1.msky130_fd_pr__pfet_01v8[delvto] = $stepped
 op
 let sensitivity = (v(vout) - $vbase)/1e-3
 echo "dv_pair_full_0 = $&sensitivity"
-alter @m.xdut.xloop.xcore.xamp.xpin1.msky130_fd_pr__pfet_01v8[delvto]=0
-alter @m.xdut.xloop.xcore.xamp.xnsink1.msky130_fd_pr__nfet_01v8[delvto]=1e-3
+alter @m.xdut.xloop.xcore.xamp.xpin1.msky130_fd_pr__pfet_01v8[delvto] = $threshold
+let threshold = @m.xdut.xloop.xcore.xamp.xnsink1.msky130_fd_pr__nfet_01v8[delvto]
+let stepped = threshold + 1e-3
+set stepped = "$&stepped"
+set threshold = "$&threshold"
+alter @m.xdut.xloop.xcore.xamp.xnsink1.msky130_fd_pr__nfet_01v8[delvto] = $stepped
 op
 let sensitivity = (v(vout) - $vbase)/1e-3
 echo "dv_sink_full_0 = $&sensitivity"
-alter @m.xdut.xloop.xcore.xamp.xnsink1.msky130_fd_pr__nfet_01v8[delvto]=0
-alter @m.xdut.xloop.xcore.xamp.xpmir1.msky130_fd_pr__pfet_g5v0d10v5[delvto]=1e-3
+alter @m.xdut.xloop.xcore.xamp.xnsink1.msky130_fd_pr__nfet_01v8[delvto] = $threshold
+let threshold = @m.xdut.xloop.xcore.xamp.xpmir1.msky130_fd_pr__pfet_g5v0d10v5[delvto]
+let stepped = threshold + 1e-3
+set stepped = "$&stepped"
+set threshold = "$&threshold"
+alter @m.xdut.xloop.xcore.xamp.xpmir1.msky130_fd_pr__pfet_g5v0d10v5[delvto] = $stepped
 op
 let sensitivity = (v(vout) - $vbase)/1e-3
 echo "dv_mirror_full_0 = $&sensitivity"
-alter @m.xdut.xloop.xcore.xamp.xpmir1.msky130_fd_pr__pfet_g5v0d10v5[delvto]=0
-alter @m.xdut.xloop.xcore.xamp.xncas1.msky130_fd_pr__nfet_g5v0d10v5[delvto]=1e-3
+alter @m.xdut.xloop.xcore.xamp.xpmir1.msky130_fd_pr__pfet_g5v0d10v5[delvto] = $threshold
+let threshold = @m.xdut.xloop.xcore.xamp.xncas1.msky130_fd_pr__nfet_g5v0d10v5[delvto]
+let stepped = threshold + 1e-3
+set stepped = "$&stepped"
+set threshold = "$&threshold"
+alter @m.xdut.xloop.xcore.xamp.xncas1.msky130_fd_pr__nfet_g5v0d10v5[delvto] = $stepped
 op
 let sensitivity = (v(vout) - $vbase)/1e-3
 echo "dv_ncascode_full_0 = $&sensitivity"
-alter @m.xdut.xloop.xcore.xamp.xncas1.msky130_fd_pr__nfet_g5v0d10v5[delvto]=0
-alter @m.xdut.xloop.xcore.xamp.xpcas1.msky130_fd_pr__pfet_g5v0d10v5[delvto]=1e-3
+alter @m.xdut.xloop.xcore.xamp.xncas1.msky130_fd_pr__nfet_g5v0d10v5[delvto] = $threshold
+let threshold = @m.xdut.xloop.xcore.xamp.xpcas1.msky130_fd_pr__pfet_g5v0d10v5[delvto]
+let stepped = threshold + 1e-3
+set stepped = "$&stepped"
+set threshold = "$&threshold"
+alter @m.xdut.xloop.xcore.xamp.xpcas1.msky130_fd_pr__pfet_g5v0d10v5[delvto] = $stepped
 op
 let sensitivity = (v(vout) - $vbase)/1e-3
 echo "dv_pcascode_full_0 = $&sensitivity"
-alter @m.xdut.xloop.xcore.xamp.xpcas1.msky130_fd_pr__pfet_g5v0d10v5[delvto]=0
+alter @m.xdut.xloop.xcore.xamp.xpcas1.msky130_fd_pr__pfet_g5v0d10v5[delvto] = $threshold
 
 * full mode at 15 mA
 alter emode gain=1
@@ -87,31 +108,51 @@ let current = @m.xdut.xloop.xcore.xamp.xpmir1.msky130_fd_pr__pfet_g5v0d10v5[id]
 let gmid = @m.xdut.xloop.xcore.xamp.xpmir1.msky130_fd_pr__pfet_g5v0d10v5[gm]/@m.xdut.xloop.xcore.xamp.xpmir1.msky130_fd_pr__pfet_g5v0d10v5[id]
 echo "i_mirror_full_15m = $&current"
 echo "gmid_mirror_full_15m = $&gmid"
-alter @m.xdut.xloop.xcore.xamp.xpin1.msky130_fd_pr__pfet_01v8[delvto]=1e-3
+let threshold = @m.xdut.xloop.xcore.xamp.xpin1.msky130_fd_pr__pfet_01v8[delvto]
+let stepped = threshold + 1e-3
+set stepped = "$&stepped"
+set threshold = "$&threshold"
+alter @m.xdut.xloop.xcore.xamp.xpin1.msky130_fd_pr__pfet_01v8[delvto] = $stepped
 op
 let sensitivity = (v(vout) - $vbase)/1e-3
 echo "dv_pair_full_15m = $&sensitivity"
-alter @m.xdut.xloop.xcore.xamp.xpin1.msky130_fd_pr__pfet_01v8[delvto]=0
-alter @m.xdut.xloop.xcore.xamp.xnsink1.msky130_fd_pr__nfet_01v8[delvto]=1e-3
+alter @m.xdut.xloop.xcore.xamp.xpin1.msky130_fd_pr__pfet_01v8[delvto] = $threshold
+let threshold = @m.xdut.xloop.xcore.xamp.xnsink1.msky130_fd_pr__nfet_01v8[delvto]
+let stepped = threshold + 1e-3
+set stepped = "$&stepped"
+set threshold = "$&threshold"
+alter @m.xdut.xloop.xcore.xamp.xnsink1.msky130_fd_pr__nfet_01v8[delvto] = $stepped
 op
 let sensitivity = (v(vout) - $vbase)/1e-3
 echo "dv_sink_full_15m = $&sensitivity"
-alter @m.xdut.xloop.xcore.xamp.xnsink1.msky130_fd_pr__nfet_01v8[delvto]=0
-alter @m.xdut.xloop.xcore.xamp.xpmir1.msky130_fd_pr__pfet_g5v0d10v5[delvto]=1e-3
+alter @m.xdut.xloop.xcore.xamp.xnsink1.msky130_fd_pr__nfet_01v8[delvto] = $threshold
+let threshold = @m.xdut.xloop.xcore.xamp.xpmir1.msky130_fd_pr__pfet_g5v0d10v5[delvto]
+let stepped = threshold + 1e-3
+set stepped = "$&stepped"
+set threshold = "$&threshold"
+alter @m.xdut.xloop.xcore.xamp.xpmir1.msky130_fd_pr__pfet_g5v0d10v5[delvto] = $stepped
 op
 let sensitivity = (v(vout) - $vbase)/1e-3
 echo "dv_mirror_full_15m = $&sensitivity"
-alter @m.xdut.xloop.xcore.xamp.xpmir1.msky130_fd_pr__pfet_g5v0d10v5[delvto]=0
-alter @m.xdut.xloop.xcore.xamp.xncas1.msky130_fd_pr__nfet_g5v0d10v5[delvto]=1e-3
+alter @m.xdut.xloop.xcore.xamp.xpmir1.msky130_fd_pr__pfet_g5v0d10v5[delvto] = $threshold
+let threshold = @m.xdut.xloop.xcore.xamp.xncas1.msky130_fd_pr__nfet_g5v0d10v5[delvto]
+let stepped = threshold + 1e-3
+set stepped = "$&stepped"
+set threshold = "$&threshold"
+alter @m.xdut.xloop.xcore.xamp.xncas1.msky130_fd_pr__nfet_g5v0d10v5[delvto] = $stepped
 op
 let sensitivity = (v(vout) - $vbase)/1e-3
 echo "dv_ncascode_full_15m = $&sensitivity"
-alter @m.xdut.xloop.xcore.xamp.xncas1.msky130_fd_pr__nfet_g5v0d10v5[delvto]=0
-alter @m.xdut.xloop.xcore.xamp.xpcas1.msky130_fd_pr__pfet_g5v0d10v5[delvto]=1e-3
+alter @m.xdut.xloop.xcore.xamp.xncas1.msky130_fd_pr__nfet_g5v0d10v5[delvto] = $threshold
+let threshold = @m.xdut.xloop.xcore.xamp.xpcas1.msky130_fd_pr__pfet_g5v0d10v5[delvto]
+let stepped = threshold + 1e-3
+set stepped = "$&stepped"
+set threshold = "$&threshold"
+alter @m.xdut.xloop.xcore.xamp.xpcas1.msky130_fd_pr__pfet_g5v0d10v5[delvto] = $stepped
 op
 let sensitivity = (v(vout) - $vbase)/1e-3
 echo "dv_pcascode_full_15m = $&sensitivity"
-alter @m.xdut.xloop.xcore.xamp.xpcas1.msky130_fd_pr__pfet_g5v0d10v5[delvto]=0
+alter @m.xdut.xloop.xcore.xamp.xpcas1.msky130_fd_pr__pfet_g5v0d10v5[delvto] = $threshold
 
 * eco mode at 0 A
 alter emode gain=0
@@ -132,31 +173,51 @@ let current = @m.xdut.xloop.xcore.xamp.xpmir1.msky130_fd_pr__pfet_g5v0d10v5[id]
 let gmid = @m.xdut.xloop.xcore.xamp.xpmir1.msky130_fd_pr__pfet_g5v0d10v5[gm]/@m.xdut.xloop.xcore.xamp.xpmir1.msky130_fd_pr__pfet_g5v0d10v5[id]
 echo "i_mirror_eco_0 = $&current"
 echo "gmid_mirror_eco_0 = $&gmid"
-alter @m.xdut.xloop.xcore.xamp.xpin1.msky130_fd_pr__pfet_01v8[delvto]=1e-3
+let threshold = @m.xdut.xloop.xcore.xamp.xpin1.msky130_fd_pr__pfet_01v8[delvto]
+let stepped = threshold + 1e-3
+set stepped = "$&stepped"
+set threshold = "$&threshold"
+alter @m.xdut.xloop.xcore.xamp.xpin1.msky130_fd_pr__pfet_01v8[delvto] = $stepped
 op
 let sensitivity = (v(vout) - $vbase)/1e-3
 echo "dv_pair_eco_0 = $&sensitivity"
-alter @m.xdut.xloop.xcore.xamp.xpin1.msky130_fd_pr__pfet_01v8[delvto]=0
-alter @m.xdut.xloop.xcore.xamp.xnsink1.msky130_fd_pr__nfet_01v8[delvto]=1e-3
+alter @m.xdut.xloop.xcore.xamp.xpin1.msky130_fd_pr__pfet_01v8[delvto] = $threshold
+let threshold = @m.xdut.xloop.xcore.xamp.xnsink1.msky130_fd_pr__nfet_01v8[delvto]
+let stepped = threshold + 1e-3
+set stepped = "$&stepped"
+set threshold = "$&threshold"
+alter @m.xdut.xloop.xcore.xamp.xnsink1.msky130_fd_pr__nfet_01v8[delvto] = $stepped
 op
 let sensitivity = (v(vout) - $vbase)/1e-3
 echo "dv_sink_eco_0 = $&sensitivity"
-alter @m.xdut.xloop.xcore.xamp.xnsink1.msky130_fd_pr__nfet_01v8[delvto]=0
-alter @m.xdut.xloop.xcore.xamp.xpmir1.msky130_fd_pr__pfet_g5v0d10v5[delvto]=1e-3
+alter @m.xdut.xloop.xcore.xamp.xnsink1.msky130_fd_pr__nfet_01v8[delvto] = $threshold
+let threshold = @m.xdut.xloop.xcore.xamp.xpmir1.msky130_fd_pr__pfet_g5v0d10v5[delvto]
+let stepped = threshold + 1e-3
+set stepped = "$&stepped"
+set threshold = "$&threshold"
+alter @m.xdut.xloop.xcore.xamp.xpmir1.msky130_fd_pr__pfet_g5v0d10v5[delvto] = $stepped
 op
 let sensitivity = (v(vout) - $vbase)/1e-3
 echo "dv_mirror_eco_0 = $&sensitivity"
-alter @m.xdut.xloop.xcore.xamp.xpmir1.msky130_fd_pr__pfet_g5v0d10v5[delvto]=0
-alter @m.xdut.xloop.xcore.xamp.xncas1.msky130_fd_pr__nfet_g5v0d10v5[delvto]=1e-3
+alter @m.xdut.xloop.xcore.xamp.xpmir1.msky130_fd_pr__pfet_g5v0d10v5[delvto] = $threshold
+let threshold = @m.xdut.xloop.xcore.xamp.xncas1.msky130_fd_pr__nfet_g5v0d10v5[delvto]
+let stepped = threshold + 1e-3
+set stepped = "$&stepped"
+set threshold = "$&threshold"
+alter @m.xdut.xloop.xcore.xamp.xncas1.msky130_fd_pr__nfet_g5v0d10v5[delvto] = $stepped
 op
 let sensitivity = (v(vout) - $vbase)/1e-3
 echo "dv_ncascode_eco_0 = $&sensitivity"
-alter @m.xdut.xloop.xcore.xamp.xncas1.msky130_fd_pr__nfet_g5v0d10v5[delvto]=0
-alter @m.xdut.xloop.xcore.xamp.xpcas1.msky130_fd_pr__pfet_g5v0d10v5[delvto]=1e-3
+alter @m.xdut.xloop.xcore.xamp.xncas1.msky130_fd_pr__nfet_g5v0d10v5[delvto] = $threshold
+let threshold = @m.xdut.xloop.xcore.xamp.xpcas1.msky130_fd_pr__pfet_g5v0d10v5[delvto]
+let stepped = threshold + 1e-3
+set stepped = "$&stepped"
+set threshold = "$&threshold"
+alter @m.xdut.xloop.xcore.xamp.xpcas1.msky130_fd_pr__pfet_g5v0d10v5[delvto] = $stepped
 op
 let sensitivity = (v(vout) - $vbase)/1e-3
 echo "dv_pcascode_eco_0 = $&sensitivity"
-alter @m.xdut.xloop.xcore.xamp.xpcas1.msky130_fd_pr__pfet_g5v0d10v5[delvto]=0
+alter @m.xdut.xloop.xcore.xamp.xpcas1.msky130_fd_pr__pfet_g5v0d10v5[delvto] = $threshold
 
 * eco mode at 1 mA
 alter emode gain=0
@@ -177,30 +238,50 @@ let current = @m.xdut.xloop.xcore.xamp.xpmir1.msky130_fd_pr__pfet_g5v0d10v5[id]
 let gmid = @m.xdut.xloop.xcore.xamp.xpmir1.msky130_fd_pr__pfet_g5v0d10v5[gm]/@m.xdut.xloop.xcore.xamp.xpmir1.msky130_fd_pr__pfet_g5v0d10v5[id]
 echo "i_mirror_eco_1m = $&current"
 echo "gmid_mirror_eco_1m = $&gmid"
-alter @m.xdut.xloop.xcore.xamp.xpin1.msky130_fd_pr__pfet_01v8[delvto]=1e-3
+let threshold = @m.xdut.xloop.xcore.xamp.xpin1.msky130_fd_pr__pfet_01v8[delvto]
+let stepped = threshold + 1e-3
+set stepped = "$&stepped"
+set threshold = "$&threshold"
+alter @m.xdut.xloop.xcore.xamp.xpin1.msky130_fd_pr__pfet_01v8[delvto] = $stepped
 op
 let sensitivity = (v(vout) - $vbase)/1e-3
 echo "dv_pair_eco_1m = $&sensitivity"
-alter @m.xdut.xloop.xcore.xamp.xpin1.msky130_fd_pr__pfet_01v8[delvto]=0
-alter @m.xdut.xloop.xcore.xamp.xnsink1.msky130_fd_pr__nfet_01v8[delvto]=1e-3
+alter @m.xdut.xloop.xcore.xamp.xpin1.msky130_fd_pr__pfet_01v8[delvto] = $threshold
+let threshold = @m.xdut.xloop.xcore.xamp.xnsink1.msky130_fd_pr__nfet_01v8[delvto]
+let stepped = threshold + 1e-3
+set stepped = "$&stepped"
+set threshold = "$&threshold"
+alter @m.xdut.xloop.xcore.xamp.xnsink1.msky130_fd_pr__nfet_01v8[delvto] = $stepped
 op
 let sensitivity = (v(vout) - $vbase)/1e-3
 echo "dv_sink_eco_1m = $&sensitivity"
-alter @m.xdut.xloop.xcore.xamp.xnsink1.msky130_fd_pr__nfet_01v8[delvto]=0
-alter @m.xdut.xloop.xcore.xamp.xpmir1.msky130_fd_pr__pfet_g5v0d10v5[delvto]=1e-3
+alter @m.xdut.xloop.xcore.xamp.xnsink1.msky130_fd_pr__nfet_01v8[delvto] = $threshold
+let threshold = @m.xdut.xloop.xcore.xamp.xpmir1.msky130_fd_pr__pfet_g5v0d10v5[delvto]
+let stepped = threshold + 1e-3
+set stepped = "$&stepped"
+set threshold = "$&threshold"
+alter @m.xdut.xloop.xcore.xamp.xpmir1.msky130_fd_pr__pfet_g5v0d10v5[delvto] = $stepped
 op
 let sensitivity = (v(vout) - $vbase)/1e-3
 echo "dv_mirror_eco_1m = $&sensitivity"
-alter @m.xdut.xloop.xcore.xamp.xpmir1.msky130_fd_pr__pfet_g5v0d10v5[delvto]=0
-alter @m.xdut.xloop.xcore.xamp.xncas1.msky130_fd_pr__nfet_g5v0d10v5[delvto]=1e-3
+alter @m.xdut.xloop.xcore.xamp.xpmir1.msky130_fd_pr__pfet_g5v0d10v5[delvto] = $threshold
+let threshold = @m.xdut.xloop.xcore.xamp.xncas1.msky130_fd_pr__nfet_g5v0d10v5[delvto]
+let stepped = threshold + 1e-3
+set stepped = "$&stepped"
+set threshold = "$&threshold"
+alter @m.xdut.xloop.xcore.xamp.xncas1.msky130_fd_pr__nfet_g5v0d10v5[delvto] = $stepped
 op
 let sensitivity = (v(vout) - $vbase)/1e-3
 echo "dv_ncascode_eco_1m = $&sensitivity"
-alter @m.xdut.xloop.xcore.xamp.xncas1.msky130_fd_pr__nfet_g5v0d10v5[delvto]=0
-alter @m.xdut.xloop.xcore.xamp.xpcas1.msky130_fd_pr__pfet_g5v0d10v5[delvto]=1e-3
+alter @m.xdut.xloop.xcore.xamp.xncas1.msky130_fd_pr__nfet_g5v0d10v5[delvto] = $threshold
+let threshold = @m.xdut.xloop.xcore.xamp.xpcas1.msky130_fd_pr__pfet_g5v0d10v5[delvto]
+let stepped = threshold + 1e-3
+set stepped = "$&stepped"
+set threshold = "$&threshold"
+alter @m.xdut.xloop.xcore.xamp.xpcas1.msky130_fd_pr__pfet_g5v0d10v5[delvto] = $stepped
 op
 let sensitivity = (v(vout) - $vbase)/1e-3
 echo "dv_pcascode_eco_1m = $&sensitivity"
-alter @m.xdut.xloop.xcore.xamp.xpcas1.msky130_fd_pr__pfet_g5v0d10v5[delvto]=0
+alter @m.xdut.xloop.xcore.xamp.xpcas1.msky130_fd_pr__pfet_g5v0d10v5[delvto] = $threshold
 
 .endc
