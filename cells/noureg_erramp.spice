@@ -56,9 +56,4 @@ XPMIRUP M2 ENI VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd
 XNN1DN N1 ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ N1 to VSS with EN low
 XNTAILDN TAIL ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail to VSS with EN low
 
-* wire loads
-CWN1 N1 VSS 20f
-CWF1 F1 VSS 10f
-CWF2 F2 VSS 10f
-CWM2 M2 VSS 10f
 .ends noureg_erramp
