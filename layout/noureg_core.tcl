@@ -266,7 +266,9 @@ proc resistor {inst code l nx a b} {
 
 proc capacitor {inst w l top bottom} {
     box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $inst w $w l $l bconnect 0
+    # The top plate's contact covers a fifth of the plate. Magic takes metal 4 over the bottom
+    # plate as extra capacitance across the MIM, about 4 % of its value at full cover.
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $inst w $w l $l bconnect 0 ccov 20
     select cell $inst
     select area m3
     lassign [selected] bx1 by1 bx2 by2
