@@ -31,8 +31,9 @@ and temperature.
 
 ## Results
 
-All figures come from the schematic of every block (no layout is drawn yet), with junction areas and
-estimated wire loads, and were made by the whole sign-off run recorded in `runs/12-signoff-run.txt`.
+All figures come from the schematic of every block, with junction areas and the estimated wire loads
+that the core carried before it was drawn, and were made by the whole sign-off run recorded in
+`runs/12-signoff-run.txt`.
 Each entry is the worst case over the row's loads, modes, external capacitors and temperatures at
 that corner. Corners are tt (2.5 V, 27 C), ss_cold (ss, 2.2 V, -40 C, high R and C) and ff_hot
 (ff, 2.7 V, 85 C, low R and C), and the output rows also run at -40, 27 and 85 C at each corner.
@@ -67,11 +68,64 @@ nodes stay at or below 1.46 V with EN low, through start-up from EN and through 
 0 to 2.7 V, against the 1.95 V bound (`runs/13-oxide-check.txt`). The other corners were not run
 for this check.
 
+## Layout
+
+![Layout of the core](doc/noureg_core_layout.png)
+
+The core is drawn by `layout/noureg_core.tcl`, a Magic script that places the kit's generator cells
+and wires them with explicit paint. Devices sit in rows. Sources and drains drop on metal 1 to metal 2
+tracks in the channel below their row, gates rise to the channel above, and metal 3 risers join the
+channels of a net. Each group of cells has its own guard ring, tapped on local interconnect so that
+metal 1 crosses it. The input pair, the folding sinks, the stage 1 mirror with its cascodes beside
+it, and the bias pairs XPB1/XPB2 and XMREF/XNB1 (1:4) are common-centroid arrays with a dummy at each
+end. The thin-oxide pair has an n-well of its own on TAIL. The MIM capacitors sit on the left of the
+mirror row (XCN1, XCNK) and beside the full sink (XCC), and no other metal 3 or 4 passes over them.
+
+`signoff/noureg_core.toml` signs the drawn core off on its own, with one row, the bias start-up of
+the core alone against a VIN ramp (`benches/corestart.spice`), simulated on the extracted netlist.
+The figures below come from the run recorded in `runs/16-core-layout.txt`.
+
+| Check | Result |
+|---|---|
+| size | 107.8 x 250.3 um |
+| DRC, KLayout and Magic | no violation |
+| LVS | 69 devices and 8 ports match |
+| core_start, bias current after the VIN ramp (both modes) | 1.115 uA at tt, 0.781 uA at ss_cold, 1.507 uA at ff_hot, against at least 0.1 uA |
+| planted fault, one XPIN1 unit with its drain on F2 | caught by LVS |
+
+| Net | Extracted capacitance |
+|---|---|
+| N1 | 59 fF |
+| F1 | 37 fF |
+| F2 | 41 fF |
+| M2 | 53 fF |
+| GATE | 56 fF, of which 34 fF is to VIN, mostly inside XPDIODE |
+
+The schematic's bias current is 1.115, 0.785 and 1.500 uA at the same corners. The MIM capacitors'
+top-plate contacts cover a fifth of the plate, because Magic extracts metal 4 over the bottom plate as
+extra capacitance across the capacitor (38 fF on XCN1 at full cover).
+
+The rows of the regulator still simulate the core's schematic. With the extracted core in its place
+(`runs/17-rows-on-extracted-core.txt`), the phase margins stay as they are or improve, but the
+undershoot reaches 84.5 mV at ff_hot with 100 pF (limit 80 mV) and the start-up overshoot 5.11 % at
+tt in eco mode with 100 pF (limit 5 %). N1 is the sensitive node there, at about 0.09 mV of undershoot
+for each fF.
+
+A new netlist is drawn by editing the tables at the top of the script. Each device line gives the
+total width and length of the schematic, the fingers drawn, the units for its array, and its drain,
+gate and source. Resistors and capacitors have tables of their own. The floorplan lists the rows from
+the bottom, each as groups of cells with the net of their well or substrate, and a `d` in a group is
+a dummy. For example, a source resistor under each mirror device is a line in the resistor table and
+a group in a row, and its nets are those of the new schematic. The wiring follows from the pins that
+the script reads off the placed cells.
+
 ## Usage
 
 ```
 make typical     # the row testbenches at tt, with their figures
-make test        # what CI runs: the measurement tests, then signoff run on signoff/noureg.toml
+make layout      # the core's GDS, build/layout/noureg_core.gds
+make render      # the picture of the layout, doc/noureg_core_layout.png
+make test        # what CI runs: the measurement tests, the layout, then signoff run on each configuration
 ```
 
 `make blocks` runs each block's own testbench at tt. `.ci/run` installs what is missing and runs
@@ -96,8 +150,9 @@ EN and MODE are CMOS levels referred to VIN, with their threshold near VIN/2.
 |---|---|
 | `cells/` | one SPICE subcircuit a block, and the top levels `noureg_loop` and `noureg` |
 | `benches/` | ngspice testbenches, and `measure.py`, which takes the row figures from their data |
-| `tests/` | tests of `measure.py` on synthetic data in `tests/cases/` (written by `tests/cases/make_cases.py`) |
-| `signoff/` | the sign-off configuration, the locked limits and the open items |
+| `layout/` | the core's Magic script and the script that renders its picture |
+| `tests/` | tests of `measure.py` on synthetic data in `tests/cases/` (written by `tests/cases/make_cases.py`), and the planted faults in `tests/faults/` |
+| `signoff/` | the sign-off configurations of the regulator and of the drawn core, the locked limits and the open items |
 | `doc/` | the design review table, design notes and a note on each design failure met |
 | `runs/` | the runs that the figures in this file and in `doc/` come from |
 
@@ -107,6 +162,8 @@ EN and MODE are CMOS levels referred to VIN, with their threshold near VIN/2.
 |---|---|
 | `signoff` | the sign-off command, installed on the build machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list in `signoff/pending` |
 | ngspice | every simulation, called by `signoff` |
-| SKY130 PDK | device models, under `$PDK_ROOT` |
+| SKY130 PDK | device models and Magic's device generators, under `$PDK_ROOT` |
+| Magic | draws the core (`make layout`) |
+| KLayout | its Python module (`$PYTHON_EXE`) renders the layout picture |
 | Python 3 | `benches/measure.py` and its tests, standard library only |
 | GNU make | the targets above |
