@@ -83,7 +83,7 @@ mirror row (XCN1, XCNK) and beside the full sink (XCC), and no other metal 3 or 
 
 `signoff/noureg_core.toml` signs the drawn core off on its own, with one row, the bias start-up of
 the core alone against a VIN ramp (`benches/corestart.spice`), simulated on the extracted netlist.
-The figures below come from the run recorded in `runs/16-core-layout.txt`.
+The figures below come from the run recorded in `runs/20-core-layout.txt`.
 
 | Check | Result |
 |---|---|
@@ -106,7 +106,7 @@ top-plate contacts cover a fifth of the plate, because Magic extracts metal 4 ov
 extra capacitance across the capacitor (38 fF on XCN1 at full cover).
 
 The rows of the regulator still simulate the core's schematic. With the extracted core in its place
-(`runs/17-rows-on-extracted-core.txt`), the phase margins stay as they are or improve, but the
+(`runs/21-rows-on-extracted-core.txt`), the phase margins stay as they are or improve, but the
 undershoot reaches 84.5 mV at ff_hot with 100 pF (limit 80 mV) and the start-up overshoot 5.11 % at
 tt in eco mode with 100 pF (limit 5 %). N1 is the sensitive node there, at about 0.09 mV of undershoot
 for each fF.
