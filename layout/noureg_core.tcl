@@ -21,7 +21,7 @@ set devices {
     XNRLIM    nfet_g5v0d10v5   16    2     2  1  REPS   VBS    VSS
     XNREP2    nfet_g5v0d10v5    0.84 2.5   1  1  VBP    N1     REPS2
     XNRLIM2   nfet_g5v0d10v5   24    2     3  1  REPS2  VBS    VSS
-    XNLOADE   nfet_g5v0d10v5   84    2     7  1  VOUT   VBS    VSS
+    XNLOADE   nfet_g5v0d10v5  100    2     8  1  VOUT   VBS    VSS
     XNLOADF1  nfet_g5v0d10v5  640    2    32  1  VOUT   VBL    SINKF
     XNLOADF2  nfet_g5v0d10v5  640    2    32  1  VOUT   VBL    SINKF
     XNLOADS   nfet_g5v0d10v5   20    0.5   2  1  SINKF  MODES  VSS
@@ -49,7 +49,7 @@ set devices {
     XPMD2     pfet_g5v0d10v5    0.42 8     1  1  MODES  MODEB  VIN
     XNMD2     nfet_g5v0d10v5    0.42 16    1  1  MODES  MODEB  VSS
     XPREF     pfet_g5v0d10v5    4    1     1  1  VBP    VBP    VIN
-    XNFLE     nfet_g5v0d10v5    0.42 10    1  1  VBP    VBS    VSS
+    XNFLE     nfet_g5v0d10v5    0.42 13    1  1  VBP    VBS    VSS
     XNFLF     nfet_g5v0d10v5    0.5  2     1  1  VBP    VBS    FLF
     XNFLS     nfet_g5v0d10v5    4    0.5   1  1  FLF    MODES  VSS
     XPSB      pfet_g5v0d10v5    4    1     1  1  VBN    VBP    VIN
@@ -69,6 +69,10 @@ set devices {
     XNDCN     nfet_g5v0d10v5    0.42 0.5   1  1  VCN    ENB    VSS
     XPDCP     pfet_g5v0d10v5    0.42 0.5   1  1  VCP    ENI    VIN
     XNSS      nfet_g5v0d10v5    1    0.5   1  1  VREFD  ENB    VSS
+    XPDET     pfet_g5v0d10v5    0.42 8     1  1  BOOST  VBPC   VIN
+    XNDET     nfet_g5v0d10v5    2    1     1  1  BOOST  VOUT   VSS
+    XNDETE    nfet_g5v0d10v5    0.42 0.5   1  1  BOOST  ENB    VSS
+    XNFLB     nfet_g5v0d10v5    4    0.5   1  1  FLF    BOOST  VSS
 }
 
 # Poly resistors (width code, total length, segments in series, first and last end) and MIM
@@ -96,9 +100,9 @@ set rows {
     {{VSS XRB}}
     {{VSS d XNB1 XNB1 XMREF XNB1 XNB1 d} {VSS XNBL XNSU2 XNRLIM XNRLIM2}}
     {{VSS XNSU1 XNSU3 XNEN1 XNEN2 XNMD1 XNMD2 XNFLE}
-     {VSS XNFLF XNFLS XNCB XNPB XNDBS XNDBN XNDCN XNSS}}
+     {VSS XNFLF XNFLS XNFLB XNDET XNDETE XNCB XNPB XNDBS XNDBN XNDCN XNSS}}
     {{VIN d XPB1 XPB2 XPB2 XPB1 d} {VIN XPBL XPBLS XPCF XPPB XPREF XPSB XPCB}}
-    {{VIN XPSU1 XPSU2 XPSU3 XPEN1 XPEN2} {VIN XPMD1 XPMD2 XPDBC XPDBP XPDCP}}
+    {{VIN XPSU1 XPSU2 XPSU3 XPEN1 XPEN2} {VIN XPMD1 XPMD2 XPDBC XPDBP XPDCP XPDET}}
 }
 
 # rails drawn wider, and the ports in order
