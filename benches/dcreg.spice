@@ -15,6 +15,13 @@ RMODE modedrv mode 1k
 
 XDUT vin 0 en mode vref vout noureg
 
+* bias core current
+* XBIASREF is a copy of the core's reference device XMREF held at the voltage of VBS, so its drain
+* current is the core current read from a net. A device probe inside the core would break once the
+* core is simulated from its extracted layout, where devices are renumbered.
+EBIAS biasref 0 xdut.xloop.xcore.vbs 0 1
+XBIASREF biasref biasref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
 * load, with a sense source so the data carry the load current
 VSENSE vout load 0
 ILOAD load 0 {iload}
@@ -31,16 +38,16 @@ set wr_singlescale
 * runs a 10 us transient by default, which ends inside the soft start with VOUT below ground.
 optran 1 1 1 100n 300u 0
 
-save v(vout) i(vsense) @m.xdut.xloop.xcore.xbias.xmref.msky130_fd_pr__nfet_g5v0d10v5[id]
+save v(vout) i(vsense) i(ebias)
 
 * full mode, 0 to 15 mA
 dc VSUP 2.2 2.7 0.05 ILOAD 0 15m 3m
-let ibias = @m.xdut.xloop.xcore.xbias.xmref.msky130_fd_pr__nfet_g5v0d10v5[id]
+let ibias = -i(ebias)
 wrdata dcreg_full.dat v(vout) i(vsense) ibias
 
 * eco mode, 0 to 1 mA
 alter emode gain=0
 dc VSUP 2.2 2.7 0.05 ILOAD 0 1m 0.2m
-let ibias = @m.xdut.xloop.xcore.xbias.xmref.msky130_fd_pr__nfet_g5v0d10v5[id]
+let ibias = -i(ebias)
 wrdata dcreg_eco.dat v(vout) i(vsense) ibias
 .endc

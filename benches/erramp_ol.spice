@@ -24,6 +24,13 @@ XCOUT vout 0 noureg_cout
 CWGATE gate 0 100f
 CWOUT vout 0 200f
 
+* bias core current
+* XBIASREF is a copy of the core's reference device XMREF held at the voltage of VBS, so its drain
+* current is the core current read from a net. A device probe inside the core would break once the
+* core is simulated from its extracted layout, where devices are renumbered.
+EBIAS biasref 0 xcore.vbs 0 1
+XBIASREF biasref biasref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
 * DC servo
 * The inductor closes the loop below 1 mHz, so the amplifier sits at its own regulating point and
 * the AC source drives VFB open loop from 1 Hz up.
@@ -39,7 +46,7 @@ set num_threads=1
 op
 let vout_v = v(vout)
 let offset_mv = 1e3*(v(vfb) - v(vrefd))
-let ibias_ua = 1e6*@m.xcore.xbias.xmref.msky130_fd_pr__nfet_g5v0d10v5[id]
+let ibias_ua = -1e6*i(ebias)
 print vout_v offset_mv ibias_ua
 
 ac dec 20 1 1g

@@ -15,14 +15,28 @@ RMODE modedrv mode 1k
 
 XDUT vin 0 en mode vref vout noureg
 
+* bias core current
+* XBIASREF is a copy of the core's reference device XMREF held at the voltage of VBS, so its drain
+* current is the core current read from a net. A device probe inside the core would break once the
+* core is simulated from its extracted layout, where devices are renumbered.
+* The copy's charge currents ring from step to step under trapezoidal integration (by up to 8 %), so
+* the gate has a source of its own and the drain current is read through a 1 us low-pass.
+EBIASGATE biasgate 0 xdut.xloop.xcore.vbs 0 1
+EBIASDRAIN biassense 0 xdut.xloop.xcore.vbs 0 1
+VBIAS biassense biasdrain 0
+XBIASREF biasdrain biasgate 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+FBIAS 0 biasread VBIAS 1
+RBIASREAD biasread 0 1meg
+CBIASREAD biasread 0 1p
+
 CEXT vout 0 {cext}
 
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(en) v(mode) v(vout) i(vsup) @m.xdut.xloop.xcore.xbias.xmref.msky130_fd_pr__nfet_g5v0d10v5[id]
+save v(en) v(mode) v(vout) i(vsup) v(biasread)
 tran 20n 460u 0 100n
-let ibias = @m.xdut.xloop.xcore.xbias.xmref.msky130_fd_pr__nfet_g5v0d10v5[id]
+let ibias = v(biasread)/1e6
 wrdata iq.dat v(en) v(mode) v(vout) i(vsup) ibias
 .endc

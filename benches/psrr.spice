@@ -15,6 +15,13 @@ RMODE modedrv mode 1k
 
 XDUT vin 0 en mode vref vout noureg
 
+* bias core current
+* XBIASREF is a copy of the core's reference device XMREF held at the voltage of VBS, so its drain
+* current is the core current read from a net. A device probe inside the core would break once the
+* core is simulated from its extracted layout, where devices are renumbered.
+EBIAS biasref 0 xdut.xloop.xcore.vbs 0 1
+XBIASREF biasref biasref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
 ILOAD vout 0 {iload}
 CEXT vout 0 {cext}
 
@@ -28,9 +35,9 @@ optran 1 1 1 100n 300u 0
 
 set wr_vecnames
 set wr_singlescale
-save v(vout) @m.xdut.xloop.xcore.xbias.xmref.msky130_fd_pr__nfet_g5v0d10v5[id]
+save v(vout) i(ebias)
 op
-let ibias = @m.xdut.xloop.xcore.xbias.xmref.msky130_fd_pr__nfet_g5v0d10v5[id]
+let ibias = -i(ebias)
 wrdata psrr_op.dat v(vout) ibias
 
 save v(vin) v(vout)
