@@ -12,6 +12,7 @@ AC_BAND = 0.01
 DC_BAND = 0.10
 SETTLE_START = 150e-6
 SETTLE_STOP = 200e-6
+SETTLE_BAND = 0.01
 QUIET_LEAD = 1e-6
 QUIET_SPAN = 5e-6
 LOOP_TOP = 100e6
@@ -147,6 +148,23 @@ def lowest(times, values, start, stop):
 
 def highest(times, values, start, stop):
     return max(window(times, values, start, stop)[1])
+
+
+def last_entry(times, values, start, stop, low, high):
+    """When the waveform last enters [low, high] between start and stop and stays there up to stop.
+
+    The waveform is linear between samples, so the entry is where it crosses the edge it came over.
+    Returns None where it is outside at stop, and start where it is inside all along.
+    """
+    xs, ys = window(times, values, start, stop)
+    if not low <= ys[-1] <= high:
+        return None
+    for index in range(len(ys) - 1, 0, -1):
+        x0, x1, y0, y1 = xs[index - 1], xs[index], ys[index - 1], ys[index]
+        if not low <= y0 <= high:
+            edge = high if y0 > high else low
+            return x0 + (edge - y0) * (x1 - x0) / (y1 - y0)
+    return start
 
 
 def crossings(xs, ys, level):
@@ -389,8 +407,18 @@ def measure_startup(folder):
     settled = average(times, vout, start, stop)
     if abs(settled - NOMINAL_VOUT) <= DC_BAND * NOMINAL_VOUT:
         figures.append(("overshoot_pct", (highest(times, vout, rise, times[-1]) - settled) / settled * 100))
+        entry = last_entry(times, vout, rise, stop, settled * (1 - SETTLE_BAND), settled * (1 + SETTLE_BAND))
+        if entry is None:
+            notes.append(f"settle_time_us not printed: VOUT is more than {SETTLE_BAND * 100:g}% off its final {settled:.4g} V "
+                         f"at {(stop - rise) * 1e6:g} us after EN, so it never stays inside")
+        elif entry == rise:
+            notes.append(f"settle_time_us not printed: VOUT is already within {SETTLE_BAND * 100:g}% of its final {settled:.4g} V "
+                         "at the EN edge, so there is no start-up to time")
+        else:
+            figures.append(("settle_time_us", (entry - rise) * 1e6))
     else:
-        notes.append(f"overshoot_pct not printed: the output settles at {settled:.4g} V, so there is no level to overshoot")
+        for label, what in (("overshoot_pct", "overshoot"), ("settle_time_us", "settle to")):
+            notes.append(f"{label} not printed: the output settles at {settled:.4g} V, so there is no level to {what}")
     figures.append(("ibias_ua", abs(interpolate(times, ibias, stop)) * 1e6))
     return figures, notes
 

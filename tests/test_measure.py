@@ -264,9 +264,35 @@ class LoadStep(BenchCase):
 class StartUp(BenchCase):
 
     def test_known_start(self):
+        # The bump at 153 us takes VOUT 1.5 % over its final 1.206 V, so it settles for good at
+        # 153.588 us. The dip at 214 us lies after the settling window and does not count.
         self.assertFigures("startup", "startup_known", {
             "settle_err_pct": (0.5, 1e-4), "overshoot_pct": ((1.23 - 1.206) / 1.206 * 100, 1e-4),
-            "ibias_ua": (0.8 + 0.1 * 5.05 / 10, 1e-4)})
+            "ibias_ua": (0.8 + 0.1 * 5.05 / 10, 1e-4), "settle_time_us": (153.588 - 10.05, 1e-3)})
+
+    def test_settle_time_of_a_first_order_rise(self):
+        # 10.5 us start, 8 us time constant, EN's middle at 10.05 us
+        self.assertFigures("startup", "startup_first_order", {"settle_time_us": (0.45 + 8 * math.log(100), 0.01 * 37.29)})
+
+    def test_settle_time_takes_the_last_entry(self):
+        # enters at 29.33 us on the way up, leaves over the peak and comes back at 48 us, then dips
+        # out from 78 to 82 us
+        figures = self.assertFigures("startup", "startup_enters_twice", {"settle_time_us": (82 - 10.05, 1e-3)})
+        self.assertNotAlmostEqual(figures["settle_time_us"], 48 - 10.05, delta=1.0)
+
+    def test_oscillating_output_has_no_settle_time(self):
+        code, figures, out, err = run("startup", "startup_oscillating")
+        self.assertEqual(code, 0, err)
+        self.assertNotIn("settle_time_us", figures)
+        self.assertIn("settle_time_us not printed", out)
+        self.assertIn("never stays inside", out)
+        self.assertAlmostEqual(figures["settle_err_pct"], 20 / 12, delta=1e-4)
+
+    def test_last_entry_inside_all_along(self):
+        self.assertEqual(measure.last_entry([0.0, 1.0, 2.0], [1.0, 1.0, 1.0], 0.0, 2.0, 0.99, 1.01), 0.0)
+
+    def test_last_entry_from_below(self):
+        self.assertAlmostEqual(measure.last_entry([0.0, 1.0, 2.0], [0.0, 1.0, 1.0], 0.0, 2.0, 0.99, 1.01), 0.99)
 
     def test_dip_larger_than_later_bump(self):
         settled = 1.2 + (-0.5 * 4e-6 * 0.010 + 0.5 * 4e-6 * 0.005) / 50e-6
@@ -291,6 +317,8 @@ class StartUp(BenchCase):
         self.assertEqual(figures["ibias_ua"], 0)
         self.assertNotIn("overshoot_pct", figures)
         self.assertIn("no level to overshoot", out)
+        self.assertNotIn("settle_time_us", figures)
+        self.assertIn("no level to settle to", out)
 
 
 class ModeStep(BenchCase):

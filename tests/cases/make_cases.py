@@ -290,8 +290,9 @@ def make_step():
 
 # Start-up
 
-def startup_case(case, spell, stop=220 * US, falling=False, dead=False, bias=None):
-    """spell: the corners of VOUT inside the settling window, after a peak of 1.23 V at 30 us."""
+def startup_case(case, spell, stop=220 * US, falling=False, dead=False, bias=None, vout=None):
+    """spell: the corners of VOUT inside the settling window, after a peak of 1.23 V at 30 us.
+    vout, where given, is the whole of VOUT instead."""
     fresh(case)
     vdd = 2.5
     enable = [(0, vdd), *edge(10 * US, vdd, 0), (stop, 0)] if falling else [(0, 0), *edge(10 * US, 0, vdd), (stop, vdd)]
@@ -299,7 +300,7 @@ def startup_case(case, spell, stop=220 * US, falling=False, dead=False, bias=Non
         vout = [(0, 0), (stop, 0.002)]
         ibias = [(0, 0), (stop, 0)]
     else:
-        vout = [(0, 0), (10.5 * US, 0), (30 * US, 1.23), (60 * US, 1.2), *spell, (stop, spell[-1][1])]
+        vout = vout or [(0, 0), (10.5 * US, 0), (30 * US, 1.23), (60 * US, 1.2), *spell, (stop, spell[-1][1])]
         ibias = bias or [(0, 0), *edge(10.5 * US, 0, 0.8e-6), (stop, 0.8e-6)]
     transient(case, "startup.dat", stop, 0.5 * US, [("v(en)", enable), ("v(vout)", vout), ("ibias", ibias)])
 
@@ -315,6 +316,16 @@ def make_startup():
     startup_case("startup_run_too_short", [(61 * US, 1.206), (200 * US, 1.206)], stop=200 * US)
     startup_case("startup_en_falls", [(61 * US, 1.206), (220 * US, 1.206)], falling=True)
     startup_case("startup_dead", [], dead=True)
+
+    # Review case C4, the time from EN to the output's last entry into 1 % of its final level. A
+    # first-order rise from 10.5 us with an 8 us time constant enters 1 % at 10.5 us + 8 us x ln 100.
+    rise = [(0, 0)] + [(10.5 * US + step * 0.25 * US, 1.2 * (1 - math.exp(-step * 0.25 / 8))) for step in range(0, 400)]
+    startup_case("startup_first_order", [], vout=rise + [(220 * US, 1.2)])
+    # enters on the way up, leaves over the peak, comes back, dips out at 78 us and is back for good at 82 us
+    startup_case("startup_enters_twice", [(75 * US, 1.2), (80 * US, 1.180), (85 * US, 1.2), (220 * US, 1.2)])
+    # a loop that oscillates by 20 mV through the end, at a peak 200 us after EN
+    startup_case("startup_oscillating", [], vout=[(0, 0), (10.5 * US, 0), (30 * US, 1.23), (60 * US, 1.2),
+                                                  *triangle(67.5 * US, 220 * US, 1.2, 0.020)])
 
 
 # MODE change
