@@ -248,6 +248,10 @@ class LoadStep(BenchCase):
     def test_known_undershoot_and_overshoot(self):
         self.assertFigures("step", "step_known", {"undershoot_mv": (50.0, 0.01), "overshoot_mv": (30.0, 0.01)})
 
+    def test_release_overshoot_larger_than_undershoot(self):
+        # both from the 1.2 V level before the step, not from the 1.196 V level at 15 mA
+        self.assertFigures("step", "step_release_worse", {"undershoot_mv": (40.0, 0.01), "overshoot_mv": (87.0, 0.01)})
+
     def test_release_before_step(self):
         self.assertFails("step", "step_edges_swapped", "rise then fall")
 

@@ -258,7 +258,7 @@ def make_psrr():
 
 # Load step
 
-def step_case(case, swapped=False, dead=False, sourcing=False):
+def step_case(case, swapped=False, dead=False, sourcing=False, vout=None):
     fresh(case)
     stop = 250 * US
     if swapped:
@@ -269,14 +269,18 @@ def step_case(case, swapped=False, dead=False, sourcing=False):
         load = [(time, -current) for time, current in load]
     # Each edge rings the other way after its first swing, further than the other edge's swing, so
     # taking either figure from the wrong edge shows.
-    vout = [(0, 0), (10.5 * US, 0), (30 * US, 1.2), (160 * US, 1.2), (160.6 * US, 1.150), (162 * US, 1.240), (165 * US, 1.196),
-            (200 * US, 1.196), (200.5 * US, 1.230), (202 * US, 1.140), (205 * US, 1.2), (stop, 1.2)]
+    vout = vout or [(0, 0), (10.5 * US, 0), (30 * US, 1.2), (160 * US, 1.2), (160.6 * US, 1.150), (162 * US, 1.240), (165 * US, 1.196),
+                    (200 * US, 1.196), (200.5 * US, 1.230), (202 * US, 1.140), (205 * US, 1.2), (stop, 1.2)]
     ibias = [(0, 0), (10.5 * US, 0), (10.6 * US, 0 if dead else 0.8e-6), (stop, 0 if dead else 0.8e-6)]
     transient(case, "step.dat", stop, 0.3 * US, [("v(vout)", vout), ("i(vsense)", load), ("ibias", ibias)])
 
 
 def make_step():
     step_case("step_known")
+    # Review case C6: the release overshoots more than the step undershoots, as the circuit does, and
+    # the release rings lower than the step's dip, so a figure taken from the wrong edge shows.
+    step_case("step_release_worse", vout=[(0, 0), (10.5 * US, 0), (30 * US, 1.2), (160 * US, 1.2), (160.6 * US, 1.160), (162 * US, 1.215),
+                                          (165 * US, 1.196), (200 * US, 1.196), (200.5 * US, 1.287), (202 * US, 1.150), (205 * US, 1.2), (250 * US, 1.2)])
     step_case("step_edges_swapped", swapped=True)
     step_case("step_dead_bias", dead=True)
     step_case("step_load_sourcing", sourcing=True)
