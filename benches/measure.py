@@ -2,8 +2,10 @@
 """Figures of the Noureg regulator benches, from the wrdata files that each deck leaves in its run folder."""
 
 import cmath
+import itertools
 import math
 import os
+import re
 import sys
 
 NOMINAL_VOUT = 1.2
@@ -17,6 +19,11 @@ QUIET_LEAD = 1e-6
 QUIET_SPAN = 5e-6
 LOOP_TOP = 100e6
 PSRR_FREQUENCY = 100e3
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+CELLS = os.path.join(os.path.dirname(HERE), "cells")
+OXIDE_DECK = os.path.join(HERE, "oxide.spice")
+THIN_OXIDE = re.compile(r"01v8|cap_var_")
 
 
 class BadData(Exception):
@@ -293,6 +300,96 @@ def loop_margins(frequencies, gains):
     return figures, notes
 
 
+# Netlists
+
+def spice_cards(path):
+    """The element and dot lines of a SPICE file, in lower case, with comments dropped and
+    continuation lines joined."""
+    try:
+        with open(path) as stream:
+            raw = stream.read().split("\n")
+    except OSError as error:
+        raise BadData(f"{os.path.basename(path)}: {error.strerror}") from None
+    cards = []
+    for line in raw:
+        line = line.split("$")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not cards:
+                raise BadData(f"{os.path.basename(path)} begins with a continuation line")
+            cards[-1] += " " + line[1:].strip()
+        else:
+            cards.append(line.strip())
+    return [re.sub(r"\s*=\s*", "=", card).lower() for card in cards]
+
+
+def instance(card):
+    """(name, nodes, model) of an X or M card: the last word before the parameters names the model."""
+    words = card.split()
+    positional = [word for word in words[1:] if "=" not in word]
+    if len(positional) < 2:
+        raise BadData(f"can't read the instance {card}")
+    return words[0], positional[:-1], positional[-1]
+
+
+def read_subcircuits(folder):
+    """Every .subckt of the SPICE files in a folder: name -> (ports, [(instance, nodes, model)])."""
+    subcircuits, current = {}, None
+    paths = sorted(os.path.join(folder, name) for name in os.listdir(folder) if name.endswith(".spice"))
+    if not paths:
+        raise BadData(f"no SPICE file in {folder}")
+    for path in paths:
+        for card in spice_cards(path):
+            words = card.split()
+            if words[0] == ".subckt":
+                if current is not None:
+                    raise BadData(f"{os.path.basename(path)}: .subckt {words[1]} opens inside {current}")
+                current = words[1]
+                if current in subcircuits:
+                    raise BadData(f"{os.path.basename(path)}: .subckt {current} is defined twice")
+                subcircuits[current] = ([word for word in words[2:] if "=" not in word], [])
+            elif words[0] == ".ends":
+                current = None
+            elif current is not None and words[0][0] in "xm":
+                subcircuits[current][1].append(instance(card))
+        if current is not None:
+            raise BadData(f"{os.path.basename(path)}: .subckt {current} has no .ends")
+    return subcircuits
+
+
+def thin_oxide_devices(cells, deck, top="noureg"):
+    """Every thin-oxide device under the deck's instance of the top cell, as (path, model, nets).
+
+    Nets carry the names that the simulator gives them in the deck: a port takes the name of the net
+    it is joined to one level up, so the VFB pin of the amplifier is xdut.xloop.vfb, and VSS is 0.
+    """
+    subcircuits = read_subcircuits(cells)
+    if top not in subcircuits:
+        raise BadData(f"no .subckt {top} in {cells}")
+    tops = [instance(card) for card in spice_cards(deck) if card[0] == "x" and instance(card)[2] == top]
+    if len(tops) != 1:
+        raise BadData(f"{os.path.basename(deck)} holds {len(tops)} instances of {top}, and one was expected")
+
+    found = []
+
+    def walk(cell, prefix, nodes):
+        ports, elements = subcircuits[cell]
+        if len(ports) != len(nodes):
+            raise BadData(f"{prefix} joins {len(nodes)} nets to the {len(ports)} ports of {cell}")
+        outside = dict(zip(ports, nodes))
+        for name, inner, model in elements:
+            nets = [outside.get(node, "0" if node in ("0", "gnd") else f"{prefix}.{node}") for node in inner]
+            if model in subcircuits:
+                walk(model, f"{prefix}.{name}", nets)
+            elif THIN_OXIDE.search(model):
+                found.append((f"{prefix}.{name}", model, nets))
+
+    name, nodes, _ = tops[0]
+    walk(top, name, nodes)
+    return found
+
+
 # Benches
 
 def measure_dcreg(folder):
@@ -440,6 +537,54 @@ def measure_modestep(folder):
     return [("mode_glitch_mv", max(disturbances) * 1e3)], []
 
 
+def measure_oxide(folder, devices=None):
+    """Highest voltage on a thin-oxide terminal against VSS, and across two terminals of one device."""
+    if devices is None:
+        devices = thin_oxide_devices(CELLS, OXIDE_DECK)
+    if not devices:
+        raise BadData("the netlist holds no thin-oxide device, so there is nothing to judge")
+    name = "oxide.dat"
+    table = read_table(folder, name)
+    times = scale(table, "time", name)
+    supply, enable, vout, ibias = (column(table, label, name) for label in ("v(vin)", "v(en)", "v(vout)", "ibias"))
+
+    # VIN ramps from zero with EN low, then EN rises, falls and rises again
+    top = max(supply)
+    if supply[0] > 0.05 * top:
+        raise BadData(f"VIN starts at {supply[0]:.3g} V, not from zero")
+    rise, fall, _ = expect_edges(edges(times, enable, "v(en)", 1.0), [1, -1, 1], "EN")
+    ramped = next(time for time, value in zip(times, supply) if value >= 0.95 * top)
+    if rise < ramped:
+        raise BadData(f"EN rises at {rise * 1e6:.4g} us, before VIN reaches 95% of {top:.3g} V at {ramped * 1e6:.4g} us")
+
+    # both start-ups must have happened, or the states that matter were never reached
+    for label, start, stop in (("first", fall - QUIET_LEAD - QUIET_SPAN, fall - QUIET_LEAD),
+                               ("second", times[-1] - QUIET_SPAN, times[-1])):
+        try:
+            check_quiet_spell(times, vout, ibias, start, stop)
+        except NoFigure as refusal:
+            raise NoFigure(f"{label} start-up: {refusal}") from None
+
+    waveforms = {"0": [0.0] * len(times)}
+    for _, _, nets in devices:
+        for net in nets:
+            if net not in waveforms:
+                waveforms[net] = column(table, f"v({net})", name)
+
+    node_value, node_time, node_net = max((max(zip(values, times)) + (net,) for net, values in waveforms.items()))
+    across, where = 0.0, "every thin-oxide device has all its terminals on one net"
+    for device, _, nets in devices:
+        for first, second in itertools.combinations(sorted(set(nets)), 2):
+            value, time = max(zip((abs(a - b) for a, b in zip(waveforms[first], waveforms[second])), times))
+            if value > across:
+                pair = sorted(("VSS" if net == "0" else net) for net in (first, second))
+                across, where = value, f"{device} between {pair[0]} and {pair[1]} at {time * 1e6:.4g} us"
+
+    notes = [f"highest terminal {node_value:.4g} V on {node_net} at {node_time * 1e6:.4g} us",
+             f"largest across one device {across:.4g} V, {where}"]
+    return [("thin_node_max_v", node_value), ("thin_across_max_v", across), ("thin_max_v", max(node_value, across))], notes
+
+
 BENCHES = {
     "dcreg": measure_dcreg,
     "iq": measure_iq,
@@ -448,6 +593,7 @@ BENCHES = {
     "psrr": measure_psrr,
     "startup": measure_startup,
     "modestep": measure_modestep,
+    "oxide": measure_oxide,
 }
 
 

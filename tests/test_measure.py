@@ -343,5 +343,73 @@ class ModeStep(BenchCase):
         self.assertRefused("modestep", "modestep_dead_bias", "bias core current")
 
 
+class ThinOxide(BenchCase):
+    """Synthetic nets of the small netlist in oxide_netlist: a thin pair on its tail, thin sinks and
+    a thin bias diode with a varactor, under thick devices and two levels of hierarchy."""
+
+    NETLIST = os.path.join(CASES, "oxide_netlist")
+
+    def devices(self):
+        return measure.thin_oxide_devices(os.path.join(self.NETLIST, "cells"), os.path.join(self.NETLIST, "bench.spice"), top="top")
+
+    def test_devices_and_their_nets(self):
+        self.assertEqual(self.devices(), [
+            ("xdut.xamp.xpair1", "sky130_fd_pr__pfet_01v8", ["xdut.xamp.f1", "inp", "xdut.xamp.tail", "xdut.xamp.tail"]),
+            ("xdut.xamp.xpair2", "sky130_fd_pr__pfet_01v8_lvt", ["xdut.xamp.f2", "xdut.fb", "xdut.xamp.tail", "xdut.xamp.tail"]),
+            ("xdut.xamp.xsink1", "sky130_fd_pr__nfet_01v8", ["xdut.xamp.f1", "xdut.bn", "0", "0"]),
+            ("xdut.xamp.xsink2", "sky130_fd_pr__nfet_01v8", ["xdut.xamp.f2", "xdut.bn", "0", "0"]),
+            ("xdut.xbias.xd", "sky130_fd_pr__nfet_01v8", ["xdut.bn", "xdut.bn", "0", "0"]),
+            ("xdut.xbias.xvar", "sky130_fd_pr__cap_var_lvt", ["xdut.bn", "0"])])
+
+    def test_port_count_mismatch(self):
+        case = os.path.join(CASES, "oxide_netlist_ports")
+        with self.assertRaisesRegex(measure.BadData, "joins 7 nets to the 6 ports"):
+            measure.thin_oxide_devices(os.path.join(case, "cells"), os.path.join(case, "bench.spice"), top="top")
+
+    def test_top_cell_missing(self):
+        with self.assertRaisesRegex(measure.BadData, "no .subckt noureg"):
+            measure.thin_oxide_devices(os.path.join(self.NETLIST, "cells"), os.path.join(self.NETLIST, "bench.spice"))
+
+    def figures(self, case):
+        figures, notes = measure.measure_oxide(os.path.join(CASES, case), self.devices())
+        return dict(figures), notes
+
+    def test_node_higher_than_any_difference(self):
+        # the tail peaks at 1.8 V at 115 us, when the folding node is at 0.3 V x 4/9
+        figures, notes = self.figures("oxide_node_worse")
+        self.assertAlmostEqual(figures["thin_node_max_v"], 1.8, delta=1e-6)
+        self.assertAlmostEqual(figures["thin_across_max_v"], 1.8 - 0.3 * 4 / 9, delta=1e-6)
+        self.assertAlmostEqual(figures["thin_max_v"], 1.8, delta=1e-6)
+        self.assertIn("on xdut.xamp.tail at 115 us", notes[0])
+
+    def test_difference_higher_than_any_node(self):
+        # the folding node kicks to -0.45 V at 262 us under a 1.3 V tail
+        figures, notes = self.figures("oxide_across_worse")
+        self.assertAlmostEqual(figures["thin_node_max_v"], 1.4, delta=1e-6)
+        self.assertAlmostEqual(figures["thin_across_max_v"], 1.75, delta=1e-6)
+        self.assertAlmostEqual(figures["thin_max_v"], 1.75, delta=1e-6)
+        self.assertIn("xdut.xamp.xpair1 between xdut.xamp.f1 and xdut.xamp.tail at 262 us", notes[1])
+
+    def test_net_not_saved(self):
+        with self.assertRaisesRegex(measure.BadData, r"no vector v\(xdut.fb\)"):
+            self.figures("oxide_missing_net")
+
+    def test_en_rising_once(self):
+        with self.assertRaisesRegex(measure.BadData, "rise then fall then rise"):
+            self.figures("oxide_en_once")
+
+    def test_en_rising_during_the_ramp(self):
+        with self.assertRaisesRegex(measure.BadData, "before VIN reaches 95%"):
+            self.figures("oxide_en_during_ramp")
+
+    def test_second_start_up_dead(self):
+        with self.assertRaisesRegex(measure.NoFigure, "second start-up: bias core current"):
+            self.figures("oxide_second_start_dead")
+
+    def test_project_nets_missing_from_the_data(self):
+        # run as the bench runs, on the project's own cells: the synthetic data lack their nets
+        self.assertFails("oxide", "oxide_node_worse", "no vector v(xdut.xloop")
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -355,6 +355,90 @@ def make_modestep():
     modestep_case("modestep_dead_bias", -0.020, 0.035, dead=True)
 
 
+# Thin-oxide terminals
+
+OXIDE_AMP = """* amp: thin pair and sinks under a thick tail and cascode
+.subckt amp VDD VSS INP INN OUT BN BP
+XTAIL TAIL BP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPAIR1 F1 INP TAIL TAIL sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ thin pair
+XPAIR2 F2 INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=2 l=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSINK1 F1 BN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSINK2 F2 BN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCAS OUT BN F2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends amp
+"""
+
+OXIDE_TOP = """* top: the amplifier, its bias and a divider
+.subckt top VDD VSS INP OUT
+XAMP VDD VSS INP FB OUT BN BP amp
+XBIAS BN VSS bias
+R1 OUT FB 1k
+R2 FB VSS 1k
+.ends top
+
+.subckt bias BN VSS
+XD BN BN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XVAR BN VSS sky130_fd_pr__cap_var_lvt w=1 l=1
+.ends bias
+"""
+
+
+def netlist_case(case, amp=OXIDE_AMP):
+    fresh(case)
+    os.makedirs(os.path.join(HERE, case, "cells"))
+    for name, text in (("cells/amp.spice", amp), ("cells/top.spice", OXIDE_TOP),
+                       ("bench.spice", "Thin-oxide netlist test\nVSUP vdd 0 2.5\nXDUT vdd 0 inp out top\n")):
+        with open(os.path.join(HERE, case, name), "w") as stream:
+            stream.write(text)
+
+
+def oxide_case(case, tail=None, first_sink=None, en_rises=(110, 300), en_falls=(260,), second_start=True, drop=None):
+    """The nets of oxide_netlist, as the oxide bench writes them: VIN ramps to 2.5 V in 100 us, EN
+    rises at 110 us, falls at 260 us and rises again at 300 us, and the run ends at 450 us."""
+    fresh(case)
+    vdd, stop = 2.5, 450 * US
+    supply = [(0, 0), (100 * US, vdd), (stop, vdd)]
+    times = sorted([(time, 1) for time in en_rises] + [(time, -1) for time in en_falls])
+    enable, level = [(0, 0)], 0
+    for time, direction in times:
+        enable += edge(time * US, level, vdd if direction > 0 else 0)
+        level = vdd if direction > 0 else 0
+    enable.append((stop, level))
+    end_level = 1.2 if second_start else 0.9
+    vout = [(0, 0), (111 * US, 0), (130 * US, 1.2), (260 * US, 1.2), (300 * US, 1.1), (320 * US, 1.2 if second_start else 1.0),
+            (stop, end_level)]
+    running = 0.8e-6
+    ibias = [(0, 0), *edge(110.5 * US, 0, running), *edge(260.5 * US, running, 0), *edge(300.5 * US, 0, running if second_start else 0),
+             (stop, running if second_start else 0)]
+    on = [(0, 0), (111 * US, 0), (120 * US, 1), (260 * US, 1), (261 * US, 0), (301 * US, 0), (310 * US, 1), (stop, 1)]
+
+    def scaled(level):
+        return [(time, level * share) for time, share in on]
+
+    nets = [("v(xdut.xamp.tail)", tail or scaled(1.3)), ("v(xdut.xamp.f1)", first_sink or scaled(0.3)),
+            ("v(xdut.xamp.f2)", scaled(0.32)), ("v(inp)", scaled(0.6)), ("v(xdut.fb)", scaled(0.61)), ("v(xdut.bn)", scaled(0.5))]
+    waveforms = [("v(vin)", supply), ("v(en)", enable), ("v(vout)", vout), ("ibias", ibias)] + nets
+    transient(case, "oxide.dat", stop, 0.5 * US, [waveform for waveform in waveforms if waveform[0] != drop])
+
+
+def make_oxide():
+    netlist_case("oxide_netlist")
+    netlist_case("oxide_netlist_ports", amp=OXIDE_AMP.replace("INN OUT BN BP", "INN OUT BN"))
+    # Review case C7. The tail peaks at 1.8 V during the first start-up, 1.5 V above the folding node.
+    oxide_case("oxide_node_worse", tail=[(0, 0), (111 * US, 0), (115 * US, 1.8), (120 * US, 1.3), (260 * US, 1.3), (261 * US, 0),
+                                         (301 * US, 0), (310 * US, 1.3), (450 * US, 1.3)])
+    # The folding node kicks 0.45 V below ground as EN falls, with the tail still at 1.3 V.
+    oxide_case("oxide_across_worse", tail=[(0, 0), (111 * US, 0), (115 * US, 1.4), (120 * US, 1.3), (262 * US, 1.3), (263 * US, 0),
+                                           (301 * US, 0), (310 * US, 1.3), (450 * US, 1.3)],
+               first_sink=[(0, 0), (111 * US, 0), (120 * US, 0.3), (261.5 * US, 0.3), (262 * US, -0.45), (263 * US, 0), (301 * US, 0),
+                           (310 * US, 0.3), (450 * US, 0.3)])
+    oxide_case("oxide_missing_net", drop="v(xdut.fb)")
+    oxide_case("oxide_en_once", en_rises=(110,), en_falls=())
+    oxide_case("oxide_en_during_ramp", en_rises=(50, 300))
+    oxide_case("oxide_second_start_dead", second_start=False)
+
+
 # loop_ngspice and psrr_ngspice are not made here. ngspice writes them from the deck in each folder
 # (ngspice -b NAME.spice, run inside it).
 if __name__ == "__main__":
@@ -365,3 +449,4 @@ if __name__ == "__main__":
     make_step()
     make_startup()
     make_modestep()
+    make_oxide()
