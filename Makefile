@@ -5,7 +5,11 @@ ROWS := dcreg iq loop step psrr startup modestep
 BLOCKS := erramp_ol bias_start loopsign pass_iv fbdiv_ac refdiv_ss cout_value
 JOBS ?= $(shell nproc)
 
-.PHONY: typical blocks unit signoff test
+CROSSINGS := crossings/noureg_crossings.toml
+CROSSING_BENCHES := erramp_ol bias_start pass_iv fbdiv_ac refdiv_ss cout_value loop startup step
+CROSSING_CORNERS = $(shell python3 -c 'import tomllib; print(*(corner["name"] for corner in tomllib.load(open("$(CROSSINGS)", "rb"))["corner"]))')
+
+.PHONY: typical blocks crossings unit signoff test
 
 # row benches at tt, every load, capacitor and mode combination of the rows
 typical:
@@ -14,6 +18,15 @@ typical:
 # each block's own bench at tt
 blocks:
 	signoff sim $(CONFIG) $(BLOCKS) --corner tt -j $(JOBS)
+
+# Block benches and the short row benches at the crossings, outside CI. The corners run one at a
+# time, each into its own folder, because signoff refuses a bench that ignores {vdd} (the dividers,
+# the capacitor) over corners of different supplies.
+crossings:
+	status=0; for corner in $(CROSSING_CORNERS); do \
+	  signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $$corner --samples 0 -j $(JOBS) \
+	    --out build/signoff/noureg_crossings/$$corner || status=1; \
+	done; exit $$status
 
 # tests of our own measurements
 unit:

@@ -74,7 +74,10 @@ make typical     # the row testbenches at tt, with their figures
 make test        # what CI runs: the measurement tests, then signoff run on signoff/noureg.toml
 ```
 
-`make blocks` runs each block's own testbench at tt. `.ci/run` installs what is missing and runs
+`make blocks` runs each block's own testbench at tt. `make crossings` runs the block testbenches and
+the short row testbenches (loop, startup, step) at the crossings of process, supply, temperature and
+passives in `crossings/noureg_crossings.toml`, which holds them to the specification's limits. It is
+kept out of `signoff/`, so CI does not run it. `.ci/run` installs what is missing and runs
 `make test`, then prints the open items in `signoff/pending`.
 
 ## Pins
@@ -98,6 +101,7 @@ EN and MODE are CMOS levels referred to VIN, with their threshold near VIN/2.
 | `benches/` | ngspice testbenches, and `measure.py`, which takes the row figures from their data |
 | `tests/` | tests of `measure.py` on synthetic data in `tests/cases/` (written by `tests/cases/make_cases.py`) |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
+| `crossings/` | the configuration of the crossings, run outside CI by `make crossings` |
 | `doc/` | the design review table, design notes and a note on each design failure met |
 | `runs/` | the runs that the figures in this file and in `doc/` come from |
 
