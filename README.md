@@ -62,10 +62,14 @@ is six to eight times the input pair's. The project's own configuration adds two
 the design review, full mode at no load (53.8 deg worst, at ff_hot) and eco mode at 1 mA (47.7 deg
 worst, at ff_hot), and both are met. Every open row is listed with its reason in `signoff/pending`.
 
-Thin-oxide devices sit only on the input pair, its folding sinks and their bias. At ff_hot those
-nodes stay at or below 1.46 V with EN low, through start-up from EN and through a VIN ramp from
-0 to 2.7 V, against the 1.95 V bound (`runs/13-oxide-check.txt`). The other corners were not run
-for this check.
+Thin-oxide devices sit only on the input pair, its folding sinks and their bias. The oxide testbench
+ramps VIN from 0 with EN low, starts the regulator, turns it off and starts it again, at no load.
+The highest voltage on a terminal of those devices, or across two terminals of one, is 1.55 V at
+tt, 1.67 V at ss_cold and 1.79 V at ff_hot, against the 1.95 V bound of the project's row
+`thin_oxide_max` (`runs/19-oxide-corners.txt`). The worst case is the pair's tail in eco mode at
+ff_hot, when EN rises again while VOUT is still up. The testbench does not cover two other states:
+a VIN ramp with EN tied to VIN, which reached 1.46 V at ff_hot (`runs/13-oxide-check.txt`), and the
+loaded output, where the tail sits at 1.81 V at ss_cold and 15 mA.
 
 ## Usage
 
