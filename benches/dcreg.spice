@@ -38,6 +38,14 @@ set wr_singlescale
 * runs a 10 us transient by default, which ends inside the soft start with VOUT below ground.
 optran 1 1 1 100n 300u 0
 
+* Newton iterations a step
+* With the default 100, gmin stepping failed from the cold start at 2.2 V, 12 to 15 mA and -40 C,
+* and 500 lets every point converge on its own at each corner and temperature. Some mismatch samples
+* at ss and -40 C still fall back at some points, because from a cold start at every point neither
+* 2000 iterations, finer gmin or source stepping, nodesets on the bias and loop nets nor a serpentine
+* sweep order found all of them.
+option itl1=500
+
 save v(vout) i(vsense) i(ebias)
 
 * full mode, 0 to 15 mA
