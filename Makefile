@@ -8,7 +8,11 @@ JOBS ?= $(shell nproc)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: typical blocks unit layout render signoff test
+CROSSINGS := crossings/noureg_crossings.toml
+CROSSING_BENCHES := erramp_ol bias_start pass_iv fbdiv_ac refdiv_ss cout_value loop startup step
+CROSSING_CORNERS = $(shell python3 -c 'import tomllib; print(*(corner["name"] for corner in tomllib.load(open("$(CROSSINGS)", "rb"))["corner"]))')
+
+.PHONY: typical blocks crossings unit layout render signoff test
 
 # row benches at tt, every load, capacitor and mode combination of the rows
 typical:
@@ -17,6 +21,15 @@ typical:
 # each block's own bench at tt
 blocks:
 	signoff sim $(CONFIG) $(BLOCKS) --corner tt -j $(JOBS)
+
+# Block benches and the short row benches at the crossings, outside CI. The corners run one at a
+# time, each into its own folder, because signoff refuses a bench that ignores {vdd} (the dividers,
+# the capacitor) over corners of different supplies.
+crossings:
+	status=0; for corner in $(CROSSING_CORNERS); do \
+	  signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $$corner --samples 0 -j $(JOBS) \
+	    --out build/signoff/noureg_crossings/$$corner || status=1; \
+	done; exit $$status
 
 # tests of our own measurements
 unit:

@@ -248,6 +248,10 @@ class LoadStep(BenchCase):
     def test_known_undershoot_and_overshoot(self):
         self.assertFigures("step", "step_known", {"undershoot_mv": (50.0, 0.01), "overshoot_mv": (30.0, 0.01)})
 
+    def test_release_overshoot_larger_than_undershoot(self):
+        # both from the 1.2 V level before the step, not from the 1.196 V level at 15 mA
+        self.assertFigures("step", "step_release_worse", {"undershoot_mv": (40.0, 0.01), "overshoot_mv": (87.0, 0.01)})
+
     def test_release_before_step(self):
         self.assertFails("step", "step_edges_swapped", "rise then fall")
 
@@ -264,9 +268,35 @@ class LoadStep(BenchCase):
 class StartUp(BenchCase):
 
     def test_known_start(self):
+        # The bump at 153 us takes VOUT 1.5 % over its final 1.206 V, so it settles for good at
+        # 153.588 us. The dip at 214 us lies after the settling window and does not count.
         self.assertFigures("startup", "startup_known", {
             "settle_err_pct": (0.5, 1e-4), "overshoot_pct": ((1.23 - 1.206) / 1.206 * 100, 1e-4),
-            "ibias_ua": (0.8 + 0.1 * 5.05 / 10, 1e-4)})
+            "ibias_ua": (0.8 + 0.1 * 5.05 / 10, 1e-4), "settle_time_us": (153.588 - 10.05, 1e-3)})
+
+    def test_settle_time_of_a_first_order_rise(self):
+        # 10.5 us start, 8 us time constant, EN's middle at 10.05 us
+        self.assertFigures("startup", "startup_first_order", {"settle_time_us": (0.45 + 8 * math.log(100), 0.01 * 37.29)})
+
+    def test_settle_time_takes_the_last_entry(self):
+        # enters at 29.33 us on the way up, leaves over the peak and comes back at 48 us, then dips
+        # out from 78 to 82 us
+        figures = self.assertFigures("startup", "startup_enters_twice", {"settle_time_us": (82 - 10.05, 1e-3)})
+        self.assertNotAlmostEqual(figures["settle_time_us"], 48 - 10.05, delta=1.0)
+
+    def test_oscillating_output_has_no_settle_time(self):
+        code, figures, out, err = run("startup", "startup_oscillating")
+        self.assertEqual(code, 0, err)
+        self.assertNotIn("settle_time_us", figures)
+        self.assertIn("settle_time_us not printed", out)
+        self.assertIn("never stays inside", out)
+        self.assertAlmostEqual(figures["settle_err_pct"], 20 / 12, delta=1e-4)
+
+    def test_last_entry_inside_all_along(self):
+        self.assertEqual(measure.last_entry([0.0, 1.0, 2.0], [1.0, 1.0, 1.0], 0.0, 2.0, 0.99, 1.01), 0.0)
+
+    def test_last_entry_from_below(self):
+        self.assertAlmostEqual(measure.last_entry([0.0, 1.0, 2.0], [0.0, 1.0, 1.0], 0.0, 2.0, 0.99, 1.01), 0.99)
 
     def test_dip_larger_than_later_bump(self):
         settled = 1.2 + (-0.5 * 4e-6 * 0.010 + 0.5 * 4e-6 * 0.005) / 50e-6
@@ -291,6 +321,8 @@ class StartUp(BenchCase):
         self.assertEqual(figures["ibias_ua"], 0)
         self.assertNotIn("overshoot_pct", figures)
         self.assertIn("no level to overshoot", out)
+        self.assertNotIn("settle_time_us", figures)
+        self.assertIn("no level to settle to", out)
 
 
 class ModeStep(BenchCase):
@@ -309,6 +341,74 @@ class ModeStep(BenchCase):
 
     def test_dead_bias(self):
         self.assertRefused("modestep", "modestep_dead_bias", "bias core current")
+
+
+class ThinOxide(BenchCase):
+    """Synthetic nets of the small netlist in oxide_netlist: a thin pair on its tail, thin sinks and
+    a thin bias diode with a varactor, under thick devices and two levels of hierarchy."""
+
+    NETLIST = os.path.join(CASES, "oxide_netlist")
+
+    def devices(self):
+        return measure.thin_oxide_devices(os.path.join(self.NETLIST, "cells"), os.path.join(self.NETLIST, "bench.spice"), top="top")
+
+    def test_devices_and_their_nets(self):
+        self.assertEqual(self.devices(), [
+            ("xdut.xamp.xpair1", "sky130_fd_pr__pfet_01v8", ["xdut.xamp.f1", "inp", "xdut.xamp.tail", "xdut.xamp.tail"]),
+            ("xdut.xamp.xpair2", "sky130_fd_pr__pfet_01v8_lvt", ["xdut.xamp.f2", "xdut.fb", "xdut.xamp.tail", "xdut.xamp.tail"]),
+            ("xdut.xamp.xsink1", "sky130_fd_pr__nfet_01v8", ["xdut.xamp.f1", "xdut.bn", "0", "0"]),
+            ("xdut.xamp.xsink2", "sky130_fd_pr__nfet_01v8", ["xdut.xamp.f2", "xdut.bn", "0", "0"]),
+            ("xdut.xbias.xd", "sky130_fd_pr__nfet_01v8", ["xdut.bn", "xdut.bn", "0", "0"]),
+            ("xdut.xbias.xvar", "sky130_fd_pr__cap_var_lvt", ["xdut.bn", "0"])])
+
+    def test_port_count_mismatch(self):
+        case = os.path.join(CASES, "oxide_netlist_ports")
+        with self.assertRaisesRegex(measure.BadData, "joins 7 nets to the 6 ports"):
+            measure.thin_oxide_devices(os.path.join(case, "cells"), os.path.join(case, "bench.spice"), top="top")
+
+    def test_top_cell_missing(self):
+        with self.assertRaisesRegex(measure.BadData, "no .subckt noureg"):
+            measure.thin_oxide_devices(os.path.join(self.NETLIST, "cells"), os.path.join(self.NETLIST, "bench.spice"))
+
+    def figures(self, case):
+        figures, notes = measure.measure_oxide(os.path.join(CASES, case), self.devices())
+        return dict(figures), notes
+
+    def test_node_higher_than_any_difference(self):
+        # the tail peaks at 1.8 V at 115 us, when the folding node is at 0.3 V x 4/9
+        figures, notes = self.figures("oxide_node_worse")
+        self.assertAlmostEqual(figures["thin_node_max_v"], 1.8, delta=1e-6)
+        self.assertAlmostEqual(figures["thin_across_max_v"], 1.8 - 0.3 * 4 / 9, delta=1e-6)
+        self.assertAlmostEqual(figures["thin_max_v"], 1.8, delta=1e-6)
+        self.assertIn("on xdut.xamp.tail at 115 us", notes[0])
+
+    def test_difference_higher_than_any_node(self):
+        # the folding node kicks to -0.45 V at 262 us under a 1.3 V tail
+        figures, notes = self.figures("oxide_across_worse")
+        self.assertAlmostEqual(figures["thin_node_max_v"], 1.4, delta=1e-6)
+        self.assertAlmostEqual(figures["thin_across_max_v"], 1.75, delta=1e-6)
+        self.assertAlmostEqual(figures["thin_max_v"], 1.75, delta=1e-6)
+        self.assertIn("xdut.xamp.xpair1 between xdut.xamp.f1 and xdut.xamp.tail at 262 us", notes[1])
+
+    def test_net_not_saved(self):
+        with self.assertRaisesRegex(measure.BadData, r"no vector v\(xdut.fb\)"):
+            self.figures("oxide_missing_net")
+
+    def test_en_rising_once(self):
+        with self.assertRaisesRegex(measure.BadData, "rise then fall then rise"):
+            self.figures("oxide_en_once")
+
+    def test_en_rising_during_the_ramp(self):
+        with self.assertRaisesRegex(measure.BadData, "before VIN reaches 95%"):
+            self.figures("oxide_en_during_ramp")
+
+    def test_second_start_up_dead(self):
+        with self.assertRaisesRegex(measure.NoFigure, "second start-up: bias core current"):
+            self.figures("oxide_second_start_dead")
+
+    def test_project_nets_missing_from_the_data(self):
+        # run as the bench runs, on the project's own cells: the synthetic data lack their nets
+        self.assertFails("oxide", "oxide_node_worse", "no vector v(xdut.xloop")
 
 
 if __name__ == "__main__":

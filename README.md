@@ -63,10 +63,14 @@ is six to eight times the input pair's. The project's own configuration adds two
 the design review, full mode at no load (53.8 deg worst, at ff_hot) and eco mode at 1 mA (47.7 deg
 worst, at ff_hot), and both are met. Every open row is listed with its reason in `signoff/pending`.
 
-Thin-oxide devices sit only on the input pair, its folding sinks and their bias. At ff_hot those
-nodes stay at or below 1.46 V with EN low, through start-up from EN and through a VIN ramp from
-0 to 2.7 V, against the 1.95 V bound (`runs/13-oxide-check.txt`). The other corners were not run
-for this check.
+Thin-oxide devices sit only on the input pair, its folding sinks and their bias. The oxide testbench
+ramps VIN from 0 with EN low, starts the regulator, turns it off and starts it again, at no load.
+The highest voltage on a terminal of those devices, or across two terminals of one, is 1.55 V at
+tt, 1.67 V at ss_cold and 1.79 V at ff_hot, against the 1.95 V bound of the project's row
+`thin_oxide_max` (`runs/25-oxide-corners.txt`). The worst case is the pair's tail in eco mode at
+ff_hot, when EN rises again while VOUT is still up. The testbench does not cover two other states:
+a VIN ramp with EN tied to VIN, which reached 1.46 V at ff_hot (`runs/13-oxide-check.txt`), and the
+loaded output, where the tail sits at 1.81 V at ss_cold and 15 mA.
 
 ## Layout
 
@@ -128,7 +132,10 @@ make render      # the picture of the layout, doc/noureg_core_layout.png
 make test        # what CI runs: the measurement tests, the layout, then signoff run on each configuration
 ```
 
-`make blocks` runs each block's own testbench at tt. `.ci/run` installs what is missing and runs
+`make blocks` runs each block's own testbench at tt. `make crossings` runs the block testbenches and
+the short row testbenches (loop, startup, step) at the crossings of process, supply, temperature and
+passives in `crossings/noureg_crossings.toml`, which holds them to the specification's limits. It is
+kept out of `signoff/`, so CI does not run it. `.ci/run` installs what is missing and runs
 `make test`, then prints the open items in `signoff/pending`.
 
 ## Pins
@@ -153,6 +160,7 @@ EN and MODE are CMOS levels referred to VIN, with their threshold near VIN/2.
 | `layout/` | the core's Magic script and the script that renders its picture |
 | `tests/` | tests of `measure.py` on synthetic data in `tests/cases/` (written by `tests/cases/make_cases.py`), and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations of the regulator and of the drawn core, the locked limits and the open items |
+| `crossings/` | the configuration of the crossings, run outside CI by `make crossings` |
 | `doc/` | the design review table, design notes and a note on each design failure met |
 | `runs/` | the runs that the figures in this file and in `doc/` come from |
 
