@@ -24,20 +24,20 @@ CEXT vout 0 {cext}
 
 .control
 set num_threads=1
-save v(gatei) v(vout) v(xdut.vfb) v(xdut.xcore.xamp.n1) v(xdut.xcore.xamp.m2) v(xdut.xcore.xamp.f2)
+save v(gatei) v(vout) v(xdut.vfb) v(xdut.xcore.n1) v(xdut.xcore.m2) v(xdut.xcore.f2)
 tran 2n 40u 18u 2n
 
 * sign of each node while the kick is on, and what is left 10 us later
 meas tran gate0 avg v(gatei) from=19u to=20u
 meas tran vout0 avg v(vout) from=19u to=20u
 meas tran vfb0 avg v(xdut.vfb) from=19u to=20u
-meas tran n10 avg v(xdut.xcore.xamp.n1) from=19u to=20u
-meas tran m20 avg v(xdut.xcore.xamp.m2) from=19u to=20u
+meas tran n10 avg v(xdut.xcore.n1) from=19u to=20u
+meas tran m20 avg v(xdut.xcore.m2) from=19u to=20u
 meas tran gate1 find v(gatei) at=20.03u
 meas tran vout1 find v(vout) at=20.1u
 meas tran vfb1 find v(xdut.vfb) at=20.1u
-meas tran m21 find v(xdut.xcore.xamp.m2) at=20.1u
-meas tran n11 find v(xdut.xcore.xamp.n1) at=20.1u
+meas tran m21 find v(xdut.xcore.m2) at=20.1u
+meas tran n11 find v(xdut.xcore.n1) at=20.1u
 meas tran gate2 find v(gatei) at=20.19u
 meas tran vout3 find v(vout) at=30.2u
 let gate_kick_mv = 1e3*(gate1 - gate0)

@@ -41,10 +41,10 @@ set wr_singlescale
 * nets on the terminals of the thin-oxide devices (input pair, folding sinks, VBN diode)
 * tests/test_benches.py fails when a thin-oxide device of the cells has a net that is not saved here.
 save v(vin) v(en) v(vout) v(biasread)
-save v(xdut.xloop.xcore.xamp.tail) v(xdut.xloop.xcore.xamp.f1) v(xdut.xloop.xcore.xamp.f2)
+save v(xdut.xloop.xcore.tail) v(xdut.xloop.xcore.f1) v(xdut.xloop.xcore.f2)
 save v(xdut.xloop.vfb) v(xdut.xloop.vrefd) v(xdut.xloop.xcore.vbn)
 tran 10n 450u 0 50n
 let ibias = v(biasread)/1e6
-wrdata oxide.dat v(vin) v(en) v(vout) ibias v(xdut.xloop.xcore.xamp.tail) v(xdut.xloop.xcore.xamp.f1)
-+ v(xdut.xloop.xcore.xamp.f2) v(xdut.xloop.vfb) v(xdut.xloop.vrefd) v(xdut.xloop.xcore.vbn)
+wrdata oxide.dat v(vin) v(en) v(vout) ibias v(xdut.xloop.xcore.tail) v(xdut.xloop.xcore.f1)
++ v(xdut.xloop.xcore.f2) v(xdut.xloop.vfb) v(xdut.xloop.vrefd) v(xdut.xloop.xcore.vbn)
 .endc

@@ -35,7 +35,7 @@ XNMD2 MODES MODEB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=16 ad=0.122 as=0
 * stage 1 unit current
 * VBP sums the MODE floor and the stage 2 replicas from the amplifier.
 XPREF VBP VBP VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ VBP unit
-XNFLE VBP VBS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=13 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 5 nA eco floor, low for eco margin at 0 A, above the leakage at ff and 85 C
+XNFLE VBP VBS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 7 nA eco floor; less turns the replica loop positive at ff, 85 C, eco, 0 A
 XNFLF VBP VBS FLF VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ about 40 nA full floor, low for no-load margin
 XNFLS FLF MODES VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ full floor switch
 

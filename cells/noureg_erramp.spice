@@ -1,5 +1,5 @@
 * noureg_erramp: folded-cascode error amplifier, load-following stage 2
-.subckt noureg_erramp VIN VSS VREFD VFB GATE VOUT VBP VBN VCN VCP VBS VBL MODES ENB ENI
+.subckt noureg_erramp VIN VSS VREFD VFB GATE VOUT VBP VBN VCN VCP VBS VBL MODES ENB ENI TAIL F1 F2 N1 M2
 
 * input pair, n-well on the tail
 XPTAIL TAIL VBP VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=12 l=1 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 3 units of VBP, 0.9 uA at no load
@@ -37,12 +37,12 @@ XNRLIM2 REPS2 VBS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=24 l=2 nf=3 ad=4.64 as=
 * compensation
 XCC VOUT CX sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.8 pF
 XRC CX F2 VSS sky130_fd_pr__res_high_po w=2.85 l=1 $ about 260 Ohm, keeps the Cc branch corner high at 15 mA
-XCN1 N1 VSS sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5 $ about 0.85 pF, with XCNK sets the Cc loop crossover
+XCN1 N1 VSS sky130_fd_pr__cap_mim_m3_1 w=19 l=19 $ about 0.73 pF, with XCNK and the drawn wiring sets the Cc loop crossover
 
-* N1 start kick
-* XCNK returns to ENI, so N1 jumps most of the way to its working level when EN rises. In eco the
-* stage 1 current is tens of nA, and N1 would otherwise lag the soft start and overshoot.
-XCNK N1 ENI sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ about 0.25 pF, more overshoots at ff
+* second N1 capacitor
+* XCNK returns to VIN. Returned to ENI it kicked N1 up at every EN edge, and a restart with VOUT still
+* up then overshot to 1.97 V at ss, -40 C; the start-up boost now does what the kick did.
+XCNK N1 VIN sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ about 0.25 pF, placed as drawn beside XCN1
 
 * minimum-load sink
 XNLOADE VOUT VBS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=100 l=2 nf=8 ad=14.5 as=16.24 pd=104.32 ps=116.84 $ about 7 uA, eco floor, sets the output pole at 0 A

@@ -49,7 +49,7 @@ set devices {
     XPMD2     pfet_g5v0d10v5    0.42 8     1  1  MODES  MODEB  VIN
     XNMD2     nfet_g5v0d10v5    0.42 16    1  1  MODES  MODEB  VSS
     XPREF     pfet_g5v0d10v5    4    1     1  1  VBP    VBP    VIN
-    XNFLE     nfet_g5v0d10v5    0.42 13    1  1  VBP    VBS    VSS
+    XNFLE     nfet_g5v0d10v5    0.42 10    1  1  VBP    VBS    VSS
     XNFLF     nfet_g5v0d10v5    0.5  2     1  1  VBP    VBS    FLF
     XNFLS     nfet_g5v0d10v5    4    0.5   1  1  FLF    MODES  VSS
     XPSB      pfet_g5v0d10v5    4    1     1  1  VBN    VBP    VIN
@@ -83,8 +83,8 @@ set resistors {
 }
 set capacitors {
     XCC   20    20    VOUT  CX
-    XCN1  20.5  20.5  N1    VSS
-    XCNK  11    11    N1    ENI
+    XCN1  19    19    N1    VSS
+    XCNK  11    11    N1    VIN
 }
 
 # Floorplan: rows from the bottom, each a list of groups. A group is its well or substrate net

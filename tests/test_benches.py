@@ -77,7 +77,7 @@ class ThinOxideSaves(unittest.TestCase):
 
     def test_nets_known_today_are_found(self):
         nets = {net for _, _, nets in measure.thin_oxide_devices(CELLS, OXIDE) for net in nets}
-        self.assertLessEqual({"xdut.xloop.xcore.xamp.tail", "xdut.xloop.xcore.xamp.f1", "xdut.xloop.xcore.xamp.f2",
+        self.assertLessEqual({"xdut.xloop.xcore.tail", "xdut.xloop.xcore.f1", "xdut.xloop.xcore.f2",
                               "xdut.xloop.vfb", "xdut.xloop.vrefd", "xdut.xloop.xcore.vbn", "0"}, nets)
 
     def test_oxide_deck_saves_every_thin_oxide_net(self):
