@@ -42,7 +42,7 @@ XCN1 N1 VSS sky130_fd_pr__cap_mim_m3_1 w=19 l=19 $ about 0.73 pF, with XCNK and 
 * second N1 capacitor
 * XCNK returns to VIN. Returned to ENI it kicked N1 up at every EN edge, and a restart with VOUT still
 * up then overshot to 1.97 V at ss, -40 C; the start-up boost now does what the kick did.
-XCNK N1 VIN sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ about 0.25 pF, placed as drawn beside XCN1
+XCNK N1 VIN sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ about 0.25 pF, apart from XCN1 because one larger plate moved the N1 wiring and cost 3 deg at 15 mA
 
 * minimum-load sink
 XNLOADE VOUT VBS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=100 l=2 nf=8 ad=14.5 as=16.24 pd=104.32 ps=116.84 $ about 7 uA, eco floor, sets the output pole at 0 A
