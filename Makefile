@@ -25,7 +25,7 @@ blocks:
 # Block benches and the short row benches at the crossings, outside CI. The corners run one at a
 # time, each into its own folder, because signoff refuses a bench that ignores {vdd} (the dividers,
 # the capacitor) over corners of different supplies.
-crossings:
+crossings: layout
 	status=0; for corner in $(CROSSING_CORNERS); do \
 	  signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $$corner --samples 0 -j $(JOBS) \
 	    --out build/signoff/noureg_crossings/$$corner || status=1; \

@@ -35,8 +35,7 @@ XNREP2 VBP N1 REPS2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=2.5 ad=0.244 as=0.
 XNRLIM2 REPS2 VBS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=24 l=2 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ 1.5x XMREF, caps XNREP2 near 1.7 uA
 
 * compensation
-XCC VOUT CX sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.8 pF
-XRC CX F2 VSS sky130_fd_pr__res_high_po w=2.85 l=1 $ about 260 Ohm, keeps the Cc branch corner high at 15 mA
+XCC VOUT F2 sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.8 pF straight into F2; a 260 Ohm series resistor cost 1.7 deg at 15 mA
 XCN1 N1 VSS sky130_fd_pr__cap_mim_m3_1 w=19 l=19 $ about 0.73 pF, with XCNK and the drawn wiring sets the Cc loop crossover
 
 * second N1 capacitor

@@ -79,10 +79,9 @@ set devices {
 # capacitors (width, length, top and bottom plate)
 set resistors {
     XRB   0p69  100  1  RB  VSS
-    XRC   2p85    1  1  F2  CX
 }
 set capacitors {
-    XCC   20    20    VOUT  CX
+    XCC   20    20    VOUT  F2
     XCN1  19    19    N1    VSS
     XCNK  11    11    N1    VIN
 }
@@ -95,7 +94,7 @@ set rows {
     {{VSS XNLOADF2} {- XCC}}
     {{VSS XNTAILDN XNN1DN XNCAS1 XNCAS2 XNOUT XNREP XNREP2}
      {VSS d XNSINK1 XNSINK2 XNSINK2 XNSINK1 d} {VSS XNSB}}
-    {{TAIL d XPIN1 XPIN2 XPIN2 XPIN1 d} {VIN XPTAIL XPDIODE XPGATEUP XPMIRUP} {VSS XRC}}
+    {{TAIL d XPIN1 XPIN2 XPIN2 XPIN1 d} {VIN XPTAIL XPDIODE XPGATEUP XPMIRUP}}
     {{- XCNK XCN1} {VIN d XPCAS1 XPCAS2 XPCAS2 XPCAS1 d} {VIN d XPMIR1 XPMIR2 XPMIR2 XPMIR1 d}}
     {{VSS XRB}}
     {{VSS d XNB1 XNB1 XMREF XNB1 XNB1 d} {VSS XNBL XNSU2 XNRLIM XNRLIM2}}
