@@ -6,7 +6,9 @@ in the plan and worked concrete cases through it by hand, reporting only faults 
 plan was fixed before design started. A second reading of the fixed plan added three cases (R1 to R3), and one more
 (D1) turned up while the benches were run.
 Each case that held is kept here with its severity, what was built, and the testbench, row or test
-that covers it now. Figures are from the schematic and name the run that made them (see ``runs/``).
+that covers it now. Each figure names the run that made it (see ``runs/``) and says whether it comes
+from the schematic or from the extracted core. In the runs on the extracted core, the pass device,
+the dividers and the output capacitor are still schematics.
 
 .. list-table::
    :header-rows: 1
@@ -131,3 +133,200 @@ that covers it now. Figures are from the schematic and name the run that made th
      - The loop testbench feeds VIN with no source resistance. The 1 Ohm source stays in every
        transient testbench, and the ``loopsign`` kick through 1 Ohm dies out in both modes.
      - ``loop``; ``step``, ``startup``, ``modestep``, ``loopsign``
+
+Review of the first cut
+-----------------------
+
+The first cut met every row at the three corners on the schematic but two: the output under
+mismatch and the eco margin at ff_hot. Its review gave eight cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - C1
+     - The output sigma under mismatch is about 30 mV, because the stage 1 mirror carries six to
+       eight times the input device's current in weak inversion, and its threshold mismatch reaches
+       the input multiplied.
+     - breaks vout_min_mismatch, vout_max_mismatch
+     - **Not closed.** The share table of ``doc/offset.rst`` (schematic, ``runs/18``) puts 90 % of the
+       variance on the mirror. Three changes of stage 1 after the plan's Offset section lowered the
+       output sigma to 6 to 13 mV and each lost the phase margin (schematic, ``runs/16``); cases V6 to V10
+       show why. On the extracted core the rows read mean less 3 sigma 1.091 V at ss_cold and mean
+       plus 3 sigma 1.328 V at tt, over the samples that gave a figure (``runs/26``). Both rows stay
+       in ``signoff/pending``.
+     - vout_min_mismatch, vout_max_mismatch, 30 samples at every corner; ``offset_shares``
+   * - C2
+     - The replica that senses N1 closes a local loop through the stage 1 bias. Two of four
+       mismatch samples at ff_hot and 1 mA gave no margin, and no row ran the loop with mismatch.
+     - latent loss of regulation
+     - The row ``pm_replica_mismatch`` of the project's own configuration runs ``loop`` with 10
+       samples at ff_hot, 1 mA, no external capacitor, in both modes. On the extracted core it gives
+       a margin in 4 of 20 runs (47.4 to 49.9 deg); 10 runs read the loop as positive at DC and 6
+       are refused because the sample's output is more than 1 % off (``runs/26``). The replicas are
+       still under 5 um2 (XNREP 0.38 um2, XNREP2 2.1 um2): replicas of 6.6 um2 and more broke the
+       undershoot and the start-up overshoot (schematic, ``runs/16``, ``runs/17``). Case V8 shows that
+       the bound of 0.5 can't hold under mismatch in this structure. Open in ``signoff/pending``.
+     - ``pm_replica_mismatch``
+   * - C3
+     - Eco mode at ff_hot, 0 A and 100 pF external gave 42.0 deg.
+     - breaks pm_eco
+     - The eco minimum-load sink is about 7 uA (XNLOADE 100 by 2 um), which raises the output pole
+       at 0 A. The eco margin is now 47.1 deg at worst, at that point, on the extracted core
+       (``runs/26``). Both review rows are kept: ``pm_full_no_load`` 55.2 deg and
+       ``pm_eco_top_load`` 47.9 deg at worst.
+     - pm_eco; ``pm_full_no_load``, ``pm_eco_top_load``
+   * - C4
+     - In eco mode at ss_cold the output reached regulation about 100 us after EN.
+     - risks startup_settle
+     - A start-up boost in ``noureg_bias`` (XPDET, XNDET, XNDETE, XNFLB) raises the stage 1 floor
+       while VOUT is low and stops by itself once VOUT is up (schematic, ``runs/19``: 103 to 38 us at
+       ss_cold). ``startup`` prints ``settle_time_us``, the time from EN to the output's last entry
+       into 1 % of its final value: 22.1 to 37.5 us over the corners on the extracted core
+       (``runs/26``), against the 50 us target.
+     - ``startup`` at every corner and at the crossings; tests ``test_settle_time_of_a_first_order_rise``, ``test_settle_time_takes_the_last_entry``
+   * - C5
+     - The schematic met several rows with little room, and the drawn core adds capacitance on N1,
+       F2 and M2.
+     - risks undershoot, startup_overshoot, pm rows after extraction
+     - Targets of about 50 deg, 72 mV and 4 %. On the extracted core (``runs/26``) the margin is
+       47.1 deg at worst (eco, ff_hot, 0 A, 100 pF) and 48.2 deg in full mode (tt, 15 mA), the
+       undershoot 74.9 mV at worst (ff_hot, 100 pF) and the start-up overshoot 2.77 % (ss_cold, eco,
+       100 pF). The overshoot target is met; the margin and undershoot targets are not, and every
+       row they guard is met. The first extraction missed the undershoot and the overshoot
+       (``doc/failure_core_extracted_n1_load.rst``).
+     - the rows on the extracted core
+   * - C6
+     - When the load drops from 15 to 1 mA, VOUT rose by 87 mV at tt and no figure reported it.
+     - unreported figure
+     - ``step`` prints ``overshoot_mv``: 76.1 to 81.2 mV over the corners on the extracted core
+       (``runs/26``). No limit; it goes in the datasheet.
+     - ``step``; test ``test_release_overshoot_larger_than_undershoot``
+   * - C7
+     - The thin-oxide bound was checked at ff_hot only, with ad hoc probes.
+     - unchecked requirement
+     - The ``oxide`` testbench ramps VIN with EN low, starts the regulator, turns it off and on
+       again, and reads every terminal of the thin-oxide devices against VSS and across each
+       device. The row ``thin_oxide_max`` runs it at every corner in both modes with 0 and 100 pF:
+       1.675 V at worst, at ss_cold (extracted core, ``runs/26``), against 1.95 V.
+     - ``thin_oxide_max``; the ``ThinOxide`` tests
+   * - C8
+     - A ``dcreg`` operating point converged only through ngspice's transient fallback.
+     - risk, dcreg
+     - ``dcreg`` runs with 500 Newton iterations a step, and every point of the nominal corners
+       converges on its own (schematic, ``runs/23``). Some mismatch samples at ss_cold still fall
+       back (155 of 3960 points), and the deck says why: neither more iterations, finer gmin or
+       source stepping, nodesets nor another sweep order found them from a cold start. The dead-bias
+       and regulation checks stay at every point. The whole run on the extracted core still notes a
+       fallback in ``dcreg`` and in ``loop`` (``runs/26``); which points was not counted there.
+     - ``dcreg``; tests ``test_dead_bias``, ``test_loop_not_regulating``
+
+Review of the changed plan
+--------------------------
+
+The shared review of the changed plan for stage 1 gave five cases and one check of its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - V1
+     - A cascode-to-pair ratio r of 2 gives a cascode corner of 12 MHz and about 222 mV of sag.
+     - breaks undershoot
+     - r near 1.5 at light load and 6.7 or more from 1 mA up was built in attempts 1 and 3
+       (``runs/16``) and lost the margin at light load (case V7). The kept core runs r near 6 at
+       every load, and the undershoot is 74.9 mV at worst (extracted core, ``runs/26``).
+     - ``step``, pm rows
+   * - V2
+     - Degeneration or long channels can't lower gm/Id over the whole stage 1 range.
+     - breaks the offset fix
+     - Attempt 1 degenerated the mirror and sinks only where r is high; its mirror pole fell inside
+       the Cc loop (case V6). Not kept.
+     - vout mismatch rows
+   * - V3
+     - The per-group formula reproduces the measured 30 to 35 mV at r = 5.7.
+     - breaks vout mismatch rows
+     - The share table in ``doc/offset.rst``: its sum is within 10 to 14 % of the 30-sample run at
+       four points (schematic, ``runs/18``).
+     - ``offset_shares``; vout mismatch rows
+   * - V4
+     - A thin-oxide NMOS mirror only moves the offset or puts VIN on thin gates.
+     - breaks offset or oxide rule
+     - Not built. The mirror stays thick-oxide PMOS.
+     - ``thin_oxide_max``
+   * - V5
+     - The first ``corestart`` plan ran a second full-mode point and left VREFD floating.
+     - silent pass of core_start, oxide risk
+     - ``corestart`` ties MODE to {mode} x VIN and drives VREFD from a 0.6 V source ramped with VIN
+       through 297 kOhm, with VFB tied to it. ``core_start`` passes at every corner on the
+       extraction (``runs/26``).
+     - ``core_start``
+   * - M1
+     - An inversion coefficient near 10 leaves 6 to 9 mV at the input at r = 6.7, because the
+       current-factor mismatch stays.
+     - breaks the offset fix at full load
+     - Attempt 1 used 12.7 kOhm source resistors on the mirror; the margin at 15 mA fell below zero
+       (``runs/16``). Not kept.
+     - vout mismatch rows
+
+Review of the stage 1 attempts
+------------------------------
+
+The three attempts of ``runs/16``, the specification and the architecture went to a reviewer who
+had no part in them. It worked cases by reading and reported five faults. Each was checked against
+the runs, and each held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - What it means for the design
+     - Covered by
+   * - V6
+     - From 1 mA up the gate-break probe reads mostly the Cc loop, crossing at 20 to 30 MHz. A
+       mirror with area enough for the offset, and resistors in its sources, puts its pole near
+       20 MHz, inside that loop (attempt 1: negative margins at 15 mA).
+     - breaks pm_full
+     - The mirror can't grow for offset while the Cc loop crosses where it does. The kept core
+       keeps the 32 um2 mirror.
+     - pm_full
+   * - V7
+     - With r near 1.5 at light load, gm_c / Cc sits near 2 r times the crossover whatever Cc is,
+       and the mirror pole follows it (attempt 3: 52 to 33 deg at 100 uA).
+     - breaks pm_full at light load
+     - The light-load ratio can't fall that far in this structure
+       (``doc/failure_core_light_load_ratio.rst``).
+     - pm_full, pm_eco
+   * - V8
+     - The replica loop gain scales as the mirror's offset times stage 1's gain times the replica's
+       share, so under mismatch it passes 1 whatever the replica's area; the bound of 0.5 needs the
+       load sensed on the pass side of the gate break, which is a new core pin.
+     - C2's bound infeasible here
+     - Kept open: ``pm_replica_mismatch`` in ``signoff/pending``. With 6 mV on one mirror device the
+       local gain reached 37 to 56 at light load (schematic, ``runs/16``).
+     - ``pm_replica_mismatch``
+   * - V9
+     - In attempts 1 and 2 the sink floor falls below the pair's current at light load, so the
+       folding branches starve: a zero-current state and, in eco mode, VOUT going to VIN.
+     - breaks regulation, oxide risk
+     - Not kept; in the kept core the sinks carry about 7 times the pair's current at 0 A.
+     - dcreg; ``thin_oxide_max``
+   * - V10
+     - Attempt 2 raises the pair current at the top load, which gives up the ratio that the
+       undershoot needs (r 2.7 at 15 mA against 6.7).
+     - breaks undershoot
+     - Not kept.
+     - ``step``

@@ -121,4 +121,5 @@ V6 to V10 in the design review). What remains open is a change of structure of i
 transient path that takes the load step off the Cc loop, so that the poles inside it may move down,
 or sensing the load on the pass side of the gate break. Either is a change of architecture and goes
 through a review first. Until then the two mismatch rows stay in ``signoff/pending`` with their best
-figures.
+figures. On the extracted core the 30-sample rows give an output sigma of 26 to 38 mV at the three
+corners (``runs/26``), as the table predicts for the schematic.

@@ -16,7 +16,7 @@ capacitor is inside the macro, and the load may add up to 100 pF more. MODE sele
                      | PMOS mirror                from VIN (K = 12)       |         | VIN to VOUT |
                      |    ^ folding node                                  |         +------+------+
                      +----|-----------------------------------------------+                |
-                          +---- Rc ---- Cc ------------------------------------------------+
+                          +----------- Cc -------------------------------------------------+
                                                                                            |
   VREF 1.25 V --> refdiv (x 0.48, soft-start Css) --> VREFD                                +--> VOUT
                                              VFB <-- fbdiv (x 0.5, Cff) <------------------+
@@ -31,9 +31,11 @@ and temperature.
 
 ## Results
 
-All figures come from the schematic of every block, with junction areas and the estimated wire loads
-that the core carried before it was drawn, and were made by the whole sign-off run recorded in
-`runs/12-signoff-run.txt`.
+Every figure below comes from the whole sign-off run recorded in `runs/26-signoff-run.txt`, with the
+core (error amplifier and bias) simulated from its extracted layout and the pass device, the two
+dividers and the output capacitor from their schematics. The extraction carries wiring capacitance
+and no wiring resistance. signoff's table labels these rows "on the schematic", because four of the
+five cells are schematics.
 Each entry is the worst case over the row's loads, modes, external capacitors and temperatures at
 that corner. Corners are tt (2.5 V, 27 C), ss_cold (ss, 2.2 V, -40 C, high R and C) and ff_hot
 (ff, 2.7 V, 85 C, low R and C), and the output rows also run at -40, 27 and 85 C at each corner.
@@ -41,36 +43,56 @@ The mismatch rows take 30 fixed-seed samples at each corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Output, lowest over line, load and mode | at least 1.164 V | 1.1892 V | 1.1852 V | 1.1908 V | met |
-| Output, highest over line, load and mode | at most 1.236 V | 1.2012 V | 1.2011 V | 1.2012 V | met |
-| Output with mismatch, mean less 3 sigma | at least 1.164 V | 1.0967 V | 1.0763 V | 1.1078 V | **missed** |
-| Output with mismatch, mean plus 3 sigma | at most 1.236 V | 1.2865 V | 1.2950 V | 1.2808 V | **missed** |
-| Quiescent current, full mode | at most 110 uA | 94.1 uA | | | met |
-| Quiescent current, eco mode | at most 12 uA (stretch 8 uA) | 10.4 uA | | | met, stretch missed |
-| Phase margin, full mode, 0 to 15 mA | at least 45 deg | 47.9 deg | 48.6 deg | 48.9 deg | met |
-| Phase margin, eco mode, 0 to 1 mA | at least 45 deg | 48.9 deg | 47.3 deg | 42.0 deg | **missed** at ff_hot, 0 A, 100 pF external |
-| Undershoot, 1 to 15 mA in 1 us | at most 80 mV | 77.8 mV | 71.1 mV | 78.6 mV | met |
-| PSRR at 100 kHz, 8 mA | at least 26 dB (stretch 34 dB) | 40.4 dB | 38.2 dB | 41.8 dB | met, stretch met |
-| Start-up, deviation 150 to 200 us after EN | at most 1 % | 0.051 % | 0.055 % | 0.104 % | met |
-| Start-up overshoot | under 5 % | 4.32 % | 4.13 % | 4.31 % | met |
-| Bias current 200 us after EN | at least 0.1 uA | 1.11 uA | 0.785 uA | 1.50 uA | met |
-| Output step on a MODE change at 1 mA | at most 60 mV | 8.72 mV | 5.36 mV | 12.2 mV | met |
+| Output, lowest over line, load and mode, typical | at least 1.164 V | 1.1942 V | | | met |
+| Output, highest over line, load and mode, typical | at most 1.236 V | 1.2013 V | | | met |
+| Output, lowest over line, load, mode and temperature | at least 1.164 V | 1.1875 V | 1.1835 V | 1.1890 V | met |
+| Output, highest over line, load, mode and temperature | at most 1.236 V | 1.2016 V | 1.2015 V | 1.2017 V | met |
+| Output with mismatch, mean less 3 sigma | at least 1.164 V | 1.1067 V | 1.0908 V (28 of 30 samples) | 1.1158 V | **missed** |
+| Output with mismatch, mean plus 3 sigma | at most 1.236 V | 1.3278 V | 1.3226 V (28 of 30 samples) | 1.3111 V | **missed** |
+| Quiescent current, full mode | at most 110 uA | 86.1 uA | | | met |
+| Quiescent current, eco mode | at most 12 uA (stretch 8 uA) | 11.78 uA | | | met, stretch missed |
+| Phase margin, full mode, 0 to 15 mA | at least 45 deg | 48.2 deg | 48.8 deg | 49.1 deg | met |
+| Phase margin, eco mode, 0 to 1 mA | at least 45 deg | 49.4 deg | 49.4 deg | 47.1 deg | met |
+| Undershoot, 1 to 15 mA in 1 us | at most 80 mV | 74.4 mV | 68.6 mV | 74.9 mV | met |
+| PSRR at 100 kHz, 8 mA | at least 26 dB (stretch 34 dB) | 39.2 dB | 36.8 dB | 40.3 dB | met, stretch met |
+| Start-up, deviation 150 to 200 us after EN | at most 1 % | 0.084 % | 0.047 % | 0.140 % | met |
+| Start-up overshoot | at most 5 % | 0.00 % | 2.77 % | 0.00 % | met |
+| Bias current 200 us after EN | at least 0.1 uA | 1.115 uA | 0.781 uA | 1.507 uA | met |
+| Output step on a MODE change at 1 mA | at most 60 mV | 14.2 mV | 10.2 mV | 17.4 mV | met |
 | Model undershoot against the transistors | within 20 % | | | | not built |
 | Model self-checks failed | none | | | | not built |
 
-The output spread under mismatch is about 30 mV a sigma, mostly from the stage 1 mirror, whose gm
-is six to eight times the input pair's. The project's own configuration adds two margin rows from
-the design review, full mode at no load (53.8 deg worst, at ff_hot) and eco mode at 1 mA (47.7 deg
-worst, at ff_hot), and both are met. Every open row is listed with its reason in `signoff/pending`.
+The project's own configuration adds four rows, from the design review:
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| Phase margin, full mode, no load | at least 45 deg | 60.1 deg | 61.2 deg | 55.2 deg | met |
+| Phase margin, eco mode, 1 mA | at least 45 deg | 49.7 deg | 50.6 deg | 47.9 deg | met |
+| Phase margin at 1 mA under mismatch, both modes, 10 samples | at least 45 deg | | | 4 of 20 runs give a figure (47.4 to 49.9 deg) | **missed** |
+| Highest voltage on or across a thin-oxide device | at most 1.95 V | 1.548 V | 1.675 V | 1.453 V | met |
+
+Figures printed for the datasheet, with no limit in the specification: the start-up time from EN to
+the output's last entry into 1 % of its final value is 28.0 to 30.2 us at tt, 33.8 to 37.5 us at
+ss_cold and 22.1 to 23.3 us at ff_hot, and the overshoot when the load drops back from 15 to 1 mA in
+1 us is 80.9, 78.1 and 81.2 mV at worst at the three corners (same run).
+
+The output spread under mismatch is about 26 to 38 mV a sigma, mostly from the stage 1 mirror, whose
+gm is six to eight times the input pair's (`doc/offset.rst`). Three changes of stage 1 that cut it
+lost the phase margin (`runs/16`), and a review of them showed why this topology can't close it
+(`doc/design_review.rst`, cases V6 to V10). At ss_cold two samples gave no figure: both regulate,
+but with the output more than 10 % above 1.2 V in eco mode at no load, where `dcreg` refuses to
+judge a point. The margin under mismatch is missed because the local loop through the stage 2
+replicas turns positive in half of the samples, and the loop testbench refuses the samples whose
+output is more than 1 % off. Every open row is listed with its reason in `signoff/pending`.
 
 Thin-oxide devices sit only on the input pair, its folding sinks and their bias. The oxide testbench
 ramps VIN from 0 with EN low, starts the regulator, turns it off and starts it again, at no load.
-The highest voltage on a terminal of those devices, or across two terminals of one, is 1.55 V at
-tt, 1.67 V at ss_cold and 1.79 V at ff_hot, against the 1.95 V bound of the project's row
-`thin_oxide_max` (`runs/25-oxide-corners.txt`). The worst case is the pair's tail in eco mode at
-ff_hot, when EN rises again while VOUT is still up. The testbench does not cover two other states:
-a VIN ramp with EN tied to VIN, which reached 1.46 V at ff_hot (`runs/13-oxide-check.txt`), and the
-loaded output, where the tail sits at 1.81 V at ss_cold and 15 mA.
+The testbench does not cover two other states: a VIN ramp with EN tied to VIN, which reached 1.46 V
+at ff_hot on the schematic (`runs/13-oxide-check.txt`), and the loaded output, where the tail sat at
+1.81 V at ss_cold and 15 mA on the schematic.
+
+The crossings of process, supply, temperature and passives were run once outside CI on the extracted
+core (`runs/27-crossings.txt`); the rows they miss are listed in `signoff/pending`.
 
 ## Layout
 
@@ -87,33 +109,35 @@ mirror row (XCN1, XCNK) and beside the full sink (XCC), and no other metal 3 or 
 
 `signoff/noureg_core.toml` signs the drawn core off on its own, with one row, the bias start-up of
 the core alone against a VIN ramp (`benches/corestart.spice`), simulated on the extracted netlist.
-The figures below come from the run recorded in `runs/20-core-layout.txt`.
+The figures below come from the run recorded in `runs/26-signoff-run.txt`.
 
 | Check | Result |
 |---|---|
-| size | 107.8 x 250.3 um |
-| DRC, KLayout and Magic | no violation |
-| LVS | 69 devices and 8 ports match |
+| size | 107.8 x 249.8 um |
+| DRC, KLayout and Magic | no violation (antenna and density rules not run) |
+| LVS | 72 devices and 8 ports match |
 | core_start, bias current after the VIN ramp (both modes) | 1.115 uA at tt, 0.781 uA at ss_cold, 1.507 uA at ff_hot, against at least 0.1 uA |
 | planted fault, one XPIN1 unit with its drain on F2 | caught by LVS |
 
-| Net | Extracted capacitance |
+| Net | Extracted wiring capacitance |
 |---|---|
-| N1 | 59 fF |
-| F1 | 37 fF |
-| F2 | 41 fF |
+| N1 | 58 fF |
+| F1 | 36 fF |
+| F2 | 67 fF, with the wire to the bottom plate of Cc |
 | M2 | 53 fF |
-| GATE | 56 fF, of which 34 fF is to VIN, mostly inside XPDIODE |
+| GATE | 54 fF, of which 32 fF is to VIN, mostly inside XPDIODE |
 
-The schematic's bias current is 1.115, 0.785 and 1.500 uA at the same corners. The MIM capacitors'
-top-plate contacts cover a fifth of the plate, because Magic extracts metal 4 over the bottom plate as
-extra capacitance across the capacitor (38 fF on XCN1 at full cover).
+The MIM capacitors' top-plate contacts cover a fifth of the plate, because Magic extracts metal 4
+over the bottom plate as extra capacitance across the capacitor (38 fF on XCN1 at full cover).
 
-The rows of the regulator still simulate the core's schematic. With the extracted core in its place
-(`runs/21-rows-on-extracted-core.txt`), the phase margins stay as they are or improve, but the
-undershoot reaches 84.5 mV at ff_hot with 100 pF (limit 80 mV) and the start-up overshoot 5.11 % at
-tt in eco mode with 100 pF (limit 5 %). N1 is the sensitive node there, at about 0.09 mV of undershoot
-for each fF.
+Every row of `signoff/noureg.toml` simulates this extraction. When it first replaced the
+schematic, the undershoot and the start-up overshoot went over their limits; the note
+`doc/failure_core_extracted_n1_load.rst` gives the cause and the fix.
+
+A planted fault in the compensation, Cc landed on F1 instead of F2 in the schematic and the drawn
+core (`tests/faults/cc_on_f1.patch`), turns every margin negative and is caught by `pm_full`. The
+fault first planned, Rc shorted, raised the margin instead, so Rc was taken out
+(`doc/failure_core_series_rc.rst`).
 
 A new netlist is drawn by editing the tables at the top of the script. Each device line gives the
 total width and length of the schematic, the fingers drawn, the units for its array, and its drain,
@@ -171,7 +195,8 @@ EN and MODE are CMOS levels referred to VIN, with their threshold near VIN/2.
 | `signoff` | the sign-off command, installed on the build machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list in `signoff/pending` |
 | ngspice | every simulation, called by `signoff` |
 | SKY130 PDK | device models and Magic's device generators, under `$PDK_ROOT` |
-| Magic | draws the core (`make layout`) |
-| KLayout | its Python module (`$PYTHON_EXE`) renders the layout picture |
+| Magic | draws the core (`make layout`); signoff also runs its DRC and extraction |
+| Netgen | LVS of the core, called by `signoff` |
+| KLayout | DRC of the core, called by `signoff`; its Python module (`$PYTHON_EXE`) renders the layout picture |
 | Python 3 | `benches/measure.py` and its tests, standard library only |
 | GNU make | the targets above |
