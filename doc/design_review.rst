@@ -171,7 +171,10 @@ mismatch and the eco margin at ff_hot. Its review gave eight cases.
        are refused because the sample's output is more than 1 % off (``runs/26``). The replicas are
        still under 5 um2 (XNREP 0.38 um2, XNREP2 2.1 um2): replicas of 6.6 um2 and more broke the
        undershoot and the start-up overshoot (schematic, ``runs/16``, ``runs/17``). Case V8 shows that
-       the bound of 0.5 can't hold under mismatch in this structure. Open in ``signoff/pending``.
+       the bound of 0.5 can't hold under mismatch in this structure. A load step at ff_hot under
+       mismatch (full mode, ten seeds) regulates at 1 mA without ringing and meets the undershoot
+       limit in every sample (extracted core, ``runs/28``); eco mode was not run that way. Open in
+       ``signoff/pending``.
      - ``pm_replica_mismatch``
    * - C3
      - Eco mode at ff_hot, 0 A and 100 pF external gave 42.0 deg.
