@@ -3,7 +3,7 @@ Loop signs
 
 The regulator has two feedback loops through the pass gate. The outer loop runs from N1 through
 stage 2 and GATE to VOUT, and back through the feedback divider to the input pair. The Cc loop runs
-from VOUT through Cc and Rc into the folding node F2, up the cascode to the mirror input M2, and
+from VOUT through Cc (and Rc, in the cuts measured here) into the folding node F2, up the cascode to the mirror input M2, and
 through the mirror back to N1. Both must be negative before any compensation is tuned.
 
 The ``loopsign`` testbench pulls 10 uA out of the gate net for 200 ns, with the regulator closed,
