@@ -15,21 +15,6 @@ sys.path.insert(0, BENCHES)
 import measure  # noqa: E402
 
 
-def deck_lines(path):
-    """The deck's lines with comments and continuations folded away, in lower case."""
-    lines = []
-    with open(path) as stream:
-        for line in stream:
-            line = line.split("$")[0].rstrip()
-            if not line.strip() or line.lstrip().startswith("*"):
-                continue
-            if line.startswith("+") and lines:
-                lines[-1] += " " + line[1:].strip()
-            else:
-                lines.append(line.strip())
-    return [line.lower() for line in lines]
-
-
 # The offset shares bench steps the thresholds of the core's own devices, so it can only run on the
 # schematic (signoff sim ... --schematic), and no row uses it.
 SCHEMATIC_ONLY = {"offset_shares.spice"}
@@ -45,7 +30,7 @@ class DeviceProbes(unittest.TestCase):
         for deck in decks:
             if os.path.basename(deck) in SCHEMATIC_ONLY:
                 continue
-            for line in deck_lines(deck):
+            for line in measure.spice_cards(deck):
                 self.assertIsNone(re.search(r"@m\.x(dut|core)\.", line), f"{os.path.basename(deck)}: {line}")
 
 
@@ -54,7 +39,7 @@ class ThinOxideSaves(unittest.TestCase):
     added to the amplifier or the bias can't be missed."""
 
     def written(self):
-        lines = [line.split() for line in deck_lines(OXIDE)]
+        lines = [line.split() for line in measure.spice_cards(OXIDE)]
         saved = {word for words in lines if words[0] == "save" for word in words[1:]}
         written = {word for words in lines if words[0] == "wrdata" for word in words[2:]}
         return saved, written
@@ -62,10 +47,10 @@ class ThinOxideSaves(unittest.TestCase):
     def thin_instances(self, cell):
         """Thin-oxide instances of one cell file, found by a plain scan of its lines."""
         found = []
-        for line in deck_lines(os.path.join(CELLS, f"{cell}.spice")):
+        for line in measure.spice_cards(os.path.join(CELLS, f"{cell}.spice")):
             words = line.split()
             positional = [word for word in words[1:] if "=" not in word]
-            if words[0][0] in "xm" and re.search(r"01v8|cap_var_", positional[-1]):
+            if words[0][0] in "xm" and measure.THIN_OXIDE.search(positional[-1]):
                 found.append(words[0])
         return found
 
