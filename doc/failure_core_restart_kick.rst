@@ -3,7 +3,8 @@ Restart overshoot from the N1 kick
 
 While the eco start-up was made faster, the second N1 capacitor (XCNK) was returned to the
 internal enable, so that each EN edge kicked N1 up and stage 2 turned on early. In the oxide
-testbench at ss_cold, a restart with VOUT still up then drove the output to 1.97 V, and with it
+testbench at ss_cold on the extracted core, a restart with VOUT still up then drove the output to
+1.97 V (a design run whose log was not kept), and with it
 the pair's tail past the 1.95 V bound of the row ``thin_oxide_max``.
 
 Cause

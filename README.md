@@ -88,8 +88,8 @@ output is more than 1 % off. Every open row is listed with its reason in `signof
 Thin-oxide devices sit only on the input pair, its folding sinks and their bias. The oxide testbench
 ramps VIN from 0 with EN low, starts the regulator, turns it off and starts it again, at no load.
 The testbench does not cover two other states: a VIN ramp with EN tied to VIN, which reached 1.46 V
-at ff_hot on the schematic (`runs/13-oxide-check.txt`), and the loaded output, where the tail sat at
-1.81 V at ss_cold and 15 mA on the schematic.
+at ff_hot on the schematic (`runs/13-oxide-check.txt`), and the loaded output, where the pair carries
+more current; no run kept here records the tail voltage there.
 
 The crossings of process, supply, temperature and passives were run once outside CI on the extracted
 core (`runs/27-crossings.txt`); the rows they miss are listed in `signoff/pending`.
