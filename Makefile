@@ -31,6 +31,21 @@ crossings: layout
 	    --out build/signoff/noureg_crossings/$$corner || status=1; \
 	done; exit $$status
 
+# Datasheet figures with no limit in the specification (dropout, ground current, noise) at its three
+# corners, outside CI. It reads the core's GDS as it stands, so run make layout first after a change.
+FIGURES := characterise/noureg_figures.toml
+.PHONY: figures
+figures:
+	@test -s build/layout/noureg_core.gds || { echo "no build/layout/noureg_core.gds: make layout first"; exit 1; }
+	signoff sim $(FIGURES) dropout ground noise --corner tt,ss_cold,ff_hot --samples 0 --out build/signoff/figures -j $(JOBS)
+
+# The model's long records (PSRR against frequency, line transients, load steps) under Verilator, outside
+# CI, from the parameters that the model command bench fits at the corner. Two records run at once.
+CORNER ?= tt
+.PHONY: records
+records:
+	python3 model/records.py --corner $(CORNER) --out build/records
+
 # tests of our own measurements
 unit:
 	python3 -m unittest discover -s tests -v
@@ -45,6 +60,14 @@ layout:
 # picture of the core's layout for the documents
 render: layout
 	$(PYTHON_EXE) layout/render.py build/layout/noureg_core.gds doc/noureg_core_layout.png
+
+# Datasheet plots of the main curves at tt, from the row benches on the extracted core, into doc/plots.
+# Plotting needs Debian's python3-matplotlib, which the pyenv python3 does not see.
+PLOTS_RECORD ?= runs/29-plots.txt
+.PHONY: plots
+plots: layout
+	signoff sim $(CONFIG) dcreg loop step psrr startup --corner tt --samples 0 --out build/signoff/plots -j $(JOBS)
+	/usr/bin/python3 doc/plots/plot_curves.py build/signoff/plots/spec doc/plots --record $(PLOTS_RECORD)
 
 signoff: layout
 	signoff run $(CONFIG) -j $(JOBS)

@@ -7,7 +7,7 @@ Noureg error amplifier open loop into the pass gate
 
 .param vdd=2.5 mode=1 iload=1m cext=0
 
-VSUP sup 0 {vdd}
+VSUP sup 0 DC {vdd} AC 0
 RSUP sup vin 1
 VREFS refsrc 0 1.25
 RREF refsrc vref 1k
@@ -17,7 +17,8 @@ EMODE modedrv 0 sup 0 {mode}
 RMODE modedrv mode 1k
 
 XCORE vin 0 en mode vrefd vfb gate vout noureg_core
-XPASS vin gate vout noureg_pass
+XPASS vin gate passout noureg_pass
+VPASS passout vout 0
 XFB vout tap 0 noureg_fbdiv
 XREF vref vrefd 0 noureg_refdiv
 XCOUT vout 0 noureg_cout
@@ -41,15 +42,28 @@ VINJECT inject 0 DC 0 AC 1
 ILOAD vout 0 {iload}
 CEXT vout 0 {cext}
 
+* The servo is too slow for the transient fallback, so a failed operating point (15 mA at ss and
+* -40 C) would end far from regulation. The nodeset starts it near the regulated point. The tap is
+* left free, since a wrong divider puts it elsewhere and a nodeset there stopped convergence.
+.nodeset v(vout)=1.2 v(vfb)=0.6
+
 .control
 set num_threads=1
+set wr_vecnames
+set wr_singlescale
 op
 let vout_v = v(vout)
 let offset_mv = 1e3*(v(vfb) - v(vrefd))
 let ibias_ua = -1e6*i(ebias)
-print vout_v offset_mv ibias_ua
+let ipass_ma = 1e3*i(vpass)
+let isup_ua = -1e6*i(vsup)
+print vout_v offset_mv ibias_ua ipass_ma isup_ua
+wrdata erramp_ol_op.dat v(vout) v(vfb) v(vrefd) i(vpass) i(vsup) i(ebias)
 
+* drive on VFB
+save v(vout) v(vfb) v(tap) v(vin)
 ac dec 20 1 1g
+wrdata erramp_ol_fb.dat v(vout) v(vfb)
 let amp = v(vout)/v(vfb)
 let loop = -v(tap)/v(vfb)
 let loopdb = db(loop)
@@ -59,4 +73,10 @@ meas ac ugf_hz when loopdb=0
 meas ac phase_at_ugf find loopph at=ugf_hz
 let pm_deg = 180 + phase_at_ugf
 print dc_gain_db ugf_hz pm_deg
+
+* drive on VIN, VFB held
+alter @vinject[acmag] = 0
+alter @vsup[acmag] = 1
+ac dec 20 1k 10meg
+wrdata erramp_ol_vin.dat v(vout) v(vin)
 .endc

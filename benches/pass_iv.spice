@@ -23,4 +23,13 @@ ac lin 1 1meg 1meg
 let gm_15ma_ms = -1e3*real(i(vout)/v(gate))
 let cgate_15ma_pf = 1e12*imag(-i(vgate)/v(gate))/(2*pi*1meg)
 print gm_15ma_ms cgate_15ma_pf
+
+* fully on, 200 mV across
+alter VGATE dc = 0
+dc VOUT 0.5 2.7 10m
+let vin_level = v(vin)[0]
+let vout_test = vin_level - 0.2
+meas dc ion_200mv find i(vout) at=$&vout_test
+let ron_200mv_ohm = 0.2/ion_200mv
+print ron_200mv_ohm
 .endc

@@ -333,3 +333,56 @@ the runs, and each held.
      - breaks undershoot
      - Not kept.
      - ``step``
+
+Cases met while building the model
+----------------------------------
+
+The real-number model and its command testbench were built after the core was drawn. These cases
+turned up on the way, each in a run of the model testbench, and each is kept with its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - MD1
+     - The amplifier's open-loop testbench finds no operating point at 15 mA, ss, -40 C, and the
+       transient fallback can't move its 1 MH servo, so it ends with VFB 0.9 V off VREFD and prints
+       figures anyway. The fit took a -0.9 V offset and the model's output collapsed at 15 mA
+       (extracted core, ``runs/31``).
+     - wrong model, five failed checks
+     - ``.nodeset`` on VOUT and VFB in ``erramp_ol``, and the fit refuses a point whose VFB is more
+       than 1 % of 0.6 V off VREFD (``doc/failure_model_amplifier_fallback.rst``).
+     - ``model_checks``; ``tests/test_model.py``
+   * - MD2
+     - With the divider fault planted, a nodeset that also held the divider tap at 0.6 V stopped
+       the operating point at ss_cold, 4 mA (VFB 0.8 V off VREFD), so the model testbench stopped
+       instead of failing its checks.
+     - planted fault not judged
+     - The nodeset leaves the tap free; VOUT and VFB alone converge with and without the fault.
+     - ``[[fault]]`` divider_unit_shorted
+   * - MD3
+     - The model testbench judged the quiescent current at every corner, where the specification
+       sets it at the typical corner alone, and failed it at ff_hot (114.6 and 15.76 uA).
+     - false model failure
+     - The limits that the model testbench reads leave out a row whose corners leave out the
+       present one, and the figure is printed unjudged.
+     - ``tests/test_model.py``
+   * - MD4
+     - A supply gain applied as an offset from the fitted supply asks for a negative pass current
+       at no load 0.3 V away, and the output ran to VIN in the model's line sweep.
+     - wrong model
+     - The supply terms act on the stage 1 state, as Cc's path does, within the same clamps
+       (``doc/failure_model_supply_terms.rst``).
+     - ``model_checks``, line and load sweeps
+   * - MD5
+     - A load ramp at no load in eco mode leaves a tracking error of about 0.2 V through the slow
+       light-load loop, which a DC sweep never sees.
+     - false model failure
+     - The model's line and load sweeps step from point to point and settle
+       (``doc/failure_model_ramped_sweeps.rst``).
+     - ``model_checks``
