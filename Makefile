@@ -12,11 +12,15 @@ CROSSINGS := crossings/noureg_crossings.toml
 CROSSING_BENCHES := erramp_ol bias_start pass_iv fbdiv_ac refdiv_ss cout_value loop startup step
 CROSSING_CORNERS = $(shell python3 -c 'import tomllib; print(*(corner["name"] for corner in tomllib.load(open("$(CROSSINGS)", "rb"))["corner"]))')
 
-.PHONY: typical blocks crossings unit layout render signoff test
+.PHONY: typical model blocks crossings unit layout render signoff test
 
 # row benches at tt, every load, capacitor and mode combination of the rows
 typical:
 	signoff sim $(CONFIG) $(ROWS) --corner tt --samples 0 -j $(JOBS)
+
+# the model's command bench at tt: block runs, the fit, the Verilator model and the transistor step
+model:
+	signoff sim $(CONFIG) model --corner tt --out build/signoff/model
 
 # each block's own bench at tt
 blocks:
@@ -66,8 +70,8 @@ render: layout
 PLOTS_RECORD ?= runs/29-plots.txt
 .PHONY: plots
 plots: layout
-	signoff sim $(CONFIG) dcreg loop step psrr startup --corner tt --samples 0 --out build/signoff/plots -j $(JOBS)
-	/usr/bin/python3 doc/plots/plot_curves.py build/signoff/plots/spec doc/plots --record $(PLOTS_RECORD)
+	signoff sim $(CONFIG) dcreg loop step psrr startup model --corner tt --samples 0 --out build/signoff/plots -j $(JOBS)
+	/usr/bin/python3 doc/plots/plot_curves.py build/signoff/plots/spec doc/plots --record $(PLOTS_RECORD) --model
 
 signoff: layout
 	signoff run $(CONFIG) -j $(JOBS)

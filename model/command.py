@@ -126,8 +126,8 @@ def run_model(program, parameters, limits, folder):
     """The model bench's printed figures and check lines; a fatal read or a crash raises."""
     log_path = os.path.join(folder, "model_run.log")
     with open(log_path, "w") as log:
-        done = subprocess.run([program, f"+parameters={parameters}", f"+limits={limits}"], cwd=folder, stdout=log,
-                              stderr=subprocess.STDOUT)
+        done = subprocess.run([program, f"+parameters={parameters}", f"+limits={limits}", "+waveform=model_step.dat"],
+                              cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     with open(log_path) as stream:
         text = stream.read()
     if done.returncode != 0:
@@ -188,6 +188,10 @@ def main():
         print(f"command.py: {error}", file=sys.stderr)
         return 1
 
+    for mode, found in points.items():
+        for point in found:
+            print(f"fit {mode} mode at {point['load_current'] * 1e3:g} mA: rms log error {point['fit_rms']:.3f} near the crossover, "
+                  f"gate pole {point['gate_pole']:.3g} rad/s, delay {point['delay'] * 1e9:.3g} ns")
     for name, state in checks:
         if state == "FAIL":
             print(f"model check failed: {name}")

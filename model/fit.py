@@ -68,6 +68,35 @@ def supply_gain(parameters, supply, frequency, capacitance):
 
 LOOP_NAMES = ["integral_gain", "proportional_gain", "gate_pole", "delay", "low_pole"]
 
+# At light load the gate pole and the delay can trade against each other with little change of fit,
+# so both are held to what the circuit can have: a pole between the loop's low end and the pass
+# device's transit frequency, a delay under the slowest crossover's period.
+LOOP_BOUNDS = {"gate_pole": (1e5, 1e11), "delay": (1e-12, 100e-9)}
+
+
+def pack(parameters):
+    """Fit coordinates: the logarithm of each parameter, and for a bounded one the logit of its place
+    between the bounds' logarithms, so that no step of the fit can leave them."""
+    found = []
+    for name in LOOP_NAMES:
+        value = math.log(parameters[name])
+        if name in LOOP_BOUNDS:
+            low, high = map(math.log, LOOP_BOUNDS[name])
+            share = min(max((value - low) / (high - low), 1e-6), 1 - 1e-6)
+            value = math.log(share / (1 - share))
+        found.append(value)
+    return found
+
+
+def unpack(coordinates):
+    found = {}
+    for name, value in zip(LOOP_NAMES, coordinates):
+        if name in LOOP_BOUNDS:
+            low, high = map(math.log, LOOP_BOUNDS[name])
+            value = low + (high - low) / (1 + math.exp(-value))
+        found[name] = math.exp(value)
+    return found
+
 
 def fit_loop(frequencies, gains, capacitance):
     """Loop parameters whose A(s) fits the measured VFB to VOUT gain, in log magnitude and phase."""
@@ -91,7 +120,7 @@ def fit_loop(frequencies, gains, capacitance):
     def residuals(logs):
         if max(map(abs, logs)) > 200:
             return [math.inf] * (2 * len(points))
-        parameters = dict(zip(LOOP_NAMES, map(math.exp, logs)))
+        parameters = unpack(logs)
         found = []
         for (f, measured), weight in zip(points, weights):
             try:
@@ -103,12 +132,17 @@ def fit_loop(frequencies, gains, capacitance):
 
     best = None
     for gate_pole, delay in itertools.product((1e6, 1e7, 1e8, 3e8, 1e9), (5e-10, 2e-9)):
-        start = [math.log(value) for value in (integral, proportional, gate_pole, delay, low_pole)]
+        start = pack(dict(zip(LOOP_NAMES, (integral, proportional, gate_pole, delay, low_pole))))
         logs, cost = levenberg_marquardt(residuals, start)
         if best is None or cost < best[1]:
             best = (logs, cost)
-    parameters = dict(zip(LOOP_NAMES, map(math.exp, best[0])))
-    parameters["fit_rms"] = math.sqrt(best[1] / len(points))
+    parameters = unpack(best[0])
+
+    # fit error in the crossover band, where the step response is decided
+    errors = [abs(cmath.log(loop_gain(parameters, f, capacitance) / measured)) for (f, measured), weight in zip(points, weights) if weight > 1]
+    if not errors:
+        raise FitFailed("the loop gain never comes near 1, so there is no crossover to fit")
+    parameters["fit_rms"] = math.sqrt(sum(error * error for error in errors) / len(errors))
     if not all(math.isfinite(value) and value > 0 for value in parameters.values()):
         raise FitFailed(f"the loop fit gave a parameter that is not a finite positive number: {parameters}")
     return parameters

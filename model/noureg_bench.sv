@@ -255,9 +255,25 @@ module noureg_bench;
   real undershoot [2];
   real overshoot [2];
 
+  // Load step waveform, every 10 ns, for a comparison with the transistors
+  int  waveform = 0;
+  bit  recording = 0;
+  int  stride;
+
+  always @(negedge clock) begin
+    if (recording && waveform != 0) begin
+      stride++;
+      if (stride == 100) begin
+        stride = 0;
+        $fdisplay(waveform, "%.12g %g %.9g %.9g", $realtime * 1e-9, load_capacitance, load_current, vout);
+      end
+    end
+  end
+
   task automatic load_step(real capacitance, bit index);
     real settled;
     start(supply_voltage, 1, 1e-3, capacitance);
+    recording = 1;
     watch();
     wait_for(5e-6);
     stop_watching();
@@ -272,6 +288,7 @@ module noureg_bench;
     wait_for(39e-6);
     stop_watching();
     overshoot[index] = highest - settled;
+    recording = 0;
     check_at_most({"undershoot_cext_", capacitor_name(capacitance)}, undershoot[index], limit["limit_undershoot"]);
   endtask
 
@@ -326,6 +343,11 @@ module noureg_bench;
     string path;
     if (!$value$plusargs("limits=%s", path)) $fatal(1, "noureg_bench: give the limits file as +limits=PATH");
     read_limits(path);
+    if ($value$plusargs("waveform=%s", path)) begin
+      waveform = $fopen(path, "w");
+      if (waveform == 0) $fatal(1, "noureg_bench: can't write the waveform file %s", path);
+      $fdisplay(waveform, "time cext load vout");
+    end
 
     // the model reads its parameters at time 0 too
     wait_for(1e-9);
@@ -355,6 +377,7 @@ module noureg_bench;
     $display("model_psrr_100k_db = %.6g", psrr_db);
     $display("checks = %0d", checks);
     $display("failed_checks = %0d", failed);
+    if (waveform != 0) $fclose(waveform);
     $finish;
   end
 

@@ -109,6 +109,37 @@ class Transients(unittest.TestCase):
         self.assertAlmostEqual(run["figures"]["overshoot_pct"], (1.23 - 1.206) / 1.206 * 100, delta=0.01)
 
 
+class ModelComparison(unittest.TestCase):
+
+    def test_model_steps_by_capacitor(self):
+        runs = plot_curves.model_step_runs(case("plots_model_known"))
+        self.assertEqual(sorted(runs), ["0", "100p"])
+        for label, start in (("0", 0.0), ("100p", 100e-6)):
+            self.assertAlmostEqual(runs[label]["step"], start + 10.5e-6, delta=1e-9)
+            self.assertAlmostEqual(runs[label]["release"], start + 50.5e-6, delta=1e-9)
+            self.assertAlmostEqual(min(runs[label]["vout"]), 1.13, delta=1e-6)
+
+    def test_transistor_steps_beside_the_model(self):
+        comparison = plot_curves.model_comparison(case("plots_model_known"))
+        self.assertAlmostEqual(comparison["transistors"]["100p"]["figures"]["undershoot_mv"], 50.0, delta=0.1)
+
+    def test_one_capacitor_only_fails(self):
+        with self.assertRaises(plot_curves.BadData):
+            plot_curves.model_step_runs(case("plots_model_one_capacitor"))
+
+    def test_swapped_edges_fail(self):
+        with self.assertRaises(plot_curves.BadData):
+            plot_curves.model_step_runs(case("plots_model_edges_swapped"))
+
+    def test_garbled_waveform_fails(self):
+        with self.assertRaises(plot_curves.BadData):
+            plot_curves.model_step_runs(case("plots_model_garbled"))
+
+    def test_missing_waveform_fails(self):
+        with self.assertRaises(plot_curves.BadData):
+            plot_curves.model_step_runs(case("plots_step_known"))
+
+
 class Inputs(unittest.TestCase):
 
     def test_missing_run_folder_fails(self):

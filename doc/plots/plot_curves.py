@@ -181,6 +181,30 @@ def startup_run(folder):
     return {"times": times, "enable": enable, "vout": vout, "rise": rise, "figures": dict(figures), "notes": notes}
 
 
+def model_step_runs(folder):
+    """The model's two load steps, by external capacitor, from the waveform that its testbench writes."""
+    name = "model_step.dat"
+    table = measure.read_table(folder, name)
+    times = measure.scale(table, "time", name, 100)
+    columns = [measure.column(table, label, name) for label in ("cext", "load", "vout")]
+    found = {}
+    for cext, label in ((0.0, "0"), (100e-12, "100p")):
+        rows = [(time, load, vout) for time, (capacitance, load, vout) in zip(times, zip(*columns)) if math.isclose(capacitance, cext, abs_tol=1e-15)]
+        if len(rows) < 100:
+            raise BadData(f"{name} has {len(rows)} points with cext {label}, fewer than 100")
+        run_times, load, vout = (list(values) for values in zip(*rows))
+        step, release = measure.expect_edges(measure.edges(run_times, load, "load", 1e-3), [1, -1], "the model's load")
+        found[label] = {"times": run_times, "vout": vout, "load": load, "step": step, "release": release}
+    return found
+
+
+def model_comparison(folder):
+    """The model's steps and the transistor steps that its command ran at the same corner."""
+    model = model_step_runs(folder)
+    transistors = {cext: step_run(os.path.join(folder, "transistors", f"step_cext_{cext}")) for cext in CAPACITORS}
+    return {"model": model, "transistors": transistors}
+
+
 # Reading every run
 
 def take(reader, runs, bench, name):
@@ -381,6 +405,30 @@ def plot_startup(plot, startup, source, record, path):
     return finish(plot, figure, "Start-up from EN, no load", source, record, path)
 
 
+def plot_model_step(plot, comparison, source, record, path):
+    figure, axes = new_figure(plot, 2, 2, sharex="col", gridspec_kw={"height_ratios": (3, 1)})
+    colours = {"0": "tab:blue", "100p": "tab:orange"}
+    for cext in CAPACITORS:
+        for kind, style in (("transistors", "-"), ("model", "--")):
+            run = comparison[kind][cext]
+            for column, edge in enumerate((run["step"], run["release"])):
+                times, vout = measure.window(run["times"], run["vout"], edge - STEP_LEAD, edge - STEP_LEAD + STEP_SPAN)
+                offset = [(time - edge) * 1e6 for time in times]
+                label = f"{kind}, {capacitor_label(cext)}" if column == 0 else None
+                axes[0][column].plot(offset, vout, style, color=colours[cext], label=label)
+                if kind == "transistors" and cext == "0":
+                    _, load = measure.window(run["times"], run["load"], edge - STEP_LEAD, edge - STEP_LEAD + STEP_SPAN)
+                    axes[1][column].plot(offset, [value * 1e3 for value in load], color="0.2")
+    for column, title in enumerate(("1 to 15 mA", "15 to 1 mA")):
+        axes[0][column].set_title(title, fontsize=10)
+        axes[1][column].set_xlabel("time from mid-edge (µs)")
+    axes[0][0].legend(fontsize=7, loc="lower right")
+    axes[0][0].set_ylabel("VOUT (V)")
+    axes[1][0].set_ylabel("load (mA)")
+    return finish(plot, figure, "Load step, real-number model against transistors", source, record, path,
+                  note="model with parameters fitted at tt, supply 2.5 V, 27 C.")
+
+
 def plot_all(data, runs, output, record):
     plot = pyplot()
     os.makedirs(output, exist_ok=True)
@@ -401,7 +449,7 @@ def plot_all(data, runs, output, record):
         plot_step(plot, data["step"], source("step", f"{CORNER}_cext_{{0,100p}}"), record, target("load_step.png")),
         plot_startup(plot, data["startup"], source("startup", f"{CORNER}_cext_{{0,100p}}_mode_{{0,1}}"), record, target("startup.png")),
         plot_psrr(plot, data["psrr"], source("psrr", f"{CORNER}_cext_{{0,100p}}"), record, target("psrr.png")),
-    ]
+    ] + ([plot_model_step(plot, data["model"], source("model", CORNER), record, target("model_step.png"))] if "model" in data else [])
 
 
 # Figures read off the data
@@ -445,10 +493,13 @@ def main(arguments):
     parser.add_argument("runs", help="the spec folder that signoff sim leaves, e.g. build/signoff/plots/spec")
     parser.add_argument("output", help="folder for the PNG files")
     parser.add_argument("--record", required=True, help="the record of the run, named in each plot")
+    parser.add_argument("--model", action="store_true", help="also plot the model command's load steps against its transistor steps")
     options = parser.parse_args(arguments)
 
     try:
         data = read_runs(options.runs)
+        if options.model:
+            data["model"] = take(model_comparison, options.runs, "model", CORNER)
         paths = plot_all(data, options.runs, options.output, options.record)
     except (BadData, Missing) as problem:
         print(f"plot_curves.py: {problem}", file=sys.stderr)

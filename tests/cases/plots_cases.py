@@ -3,7 +3,7 @@
 
 import os
 
-from make_cases import HERE, US, edge, fresh, loop_case, psrr_case, startup_case, step_case, write
+from make_cases import HERE, US, edge, fresh, linear, loop_case, psrr_case, startup_case, step_case, write
 
 SUPPLIES = [round(2.2 + 0.05 * index, 3) for index in range(11)]
 
@@ -62,7 +62,34 @@ def make_transients():
                  bias=[(0, 0), *edge(10.5 * US, 0, 0.8e-6), (220 * US, 0.8e-6)])
 
 
+def model_rows(start, capacitance, swapped=False):
+    """The model's 1 to 15 mA step at start + 10 us and its release 40 us later, every 50 ns."""
+    low, high = (15e-3, 1e-3) if swapped else (1e-3, 15e-3)
+    load = [(0, low), (10 * US, low), (11 * US, high), (50 * US, high), (51 * US, low), (90 * US, low)]
+    vout = [(0, 1.2), (10 * US, 1.2), (10.1 * US, 1.13), (11 * US, 1.19), (50 * US, 1.199), (51 * US, 1.28), (52 * US, 1.2), (90 * US, 1.2)]
+    return [[start + time, capacitance, linear(load, time), linear(vout, time)] for time in (index * 0.05 * US for index in range(1801))]
+
+
+def model_case(case, capacitors=(0.0, 100e-12), swapped=False):
+    fresh(case)
+    rows = []
+    for index, capacitance in enumerate(capacitors):
+        rows += model_rows(index * 100 * US, capacitance, swapped)
+    write(case, "model_step.dat", ["time", "cext", "load", "vout"], rows)
+    for label in ("0", "100p"):
+        step_case(os.path.join(case, "transistors", f"step_cext_{label}"))
+
+
+def make_model():
+    model_case("plots_model_known")
+    model_case("plots_model_one_capacitor", capacitors=(0.0,))
+    model_case("plots_model_edges_swapped", swapped=True)
+    model_case("plots_model_garbled")
+    edit("plots_model_garbled", "model_step.dat", lambda text: text.replace("e-03", "e-O3", 3))
+
+
 if __name__ == "__main__":
     make_dcreg()
     make_ac()
     make_transients()
+    make_model()

@@ -29,9 +29,18 @@ twelve-unit pass array, so the stage 2 current follows the load and GATE stays r
 dividers use the same res_high_po unit, so VOUT = 1.25 V x 0.48 / 0.5 = 1.200 V tracks over process
 and temperature.
 
+The datasheet, for a chip team that places the macro, is `doc/datasheet.md`. It lists every figure
+with its limit, its value at each corner, its source (extracted core, model or estimate) and its run,
+and shows the main curves.
+
+A real-number SystemVerilog model of the macro (`model/noureg_model.sv`) runs under Verilator. Its
+parameters are fitted at each corner from the block testbenches, and a command testbench checks the
+model against the specification's limits and its undershoot against the transistors' in the same
+run.
+
 ## Results
 
-Every figure below comes from the whole sign-off run recorded in `runs/26-signoff-run.txt`, with the
+Every figure below comes from the whole sign-off run recorded in `runs/33-signoff-run.txt`, with the
 core (error amplifier and bias) simulated from its extracted layout and the pass device, the two
 dividers and the output capacitor from their schematics. The extraction carries wiring capacitance
 and no wiring resistance. signoff's table labels these rows "on the schematic", because four of the
@@ -47,8 +56,8 @@ The mismatch rows take 30 fixed-seed samples at each corner.
 | Output, highest over line, load and mode, typical | at most 1.236 V | 1.2013 V | | | met |
 | Output, lowest over line, load, mode and temperature | at least 1.164 V | 1.1875 V | 1.1835 V | 1.1890 V | met |
 | Output, highest over line, load, mode and temperature | at most 1.236 V | 1.2016 V | 1.2015 V | 1.2017 V | met |
-| Output with mismatch, mean less 3 sigma | at least 1.164 V | 1.1067 V | 1.0908 V (28 of 30 samples) | 1.1158 V | **missed** |
-| Output with mismatch, mean plus 3 sigma | at most 1.236 V | 1.3278 V | 1.3226 V (28 of 30 samples) | 1.3111 V | **missed** |
+| Output with mismatch, mean less 3 sigma | at least 1.164 V | 1.1067 V | 1.0908 V (28 of 30 samples) | 1.1158 V | **missed** (`runs/26`) |
+| Output with mismatch, mean plus 3 sigma | at most 1.236 V | 1.3278 V | 1.3226 V (28 of 30 samples) | 1.3111 V | **missed** (`runs/26`) |
 | Quiescent current, full mode | at most 110 uA | 86.1 uA | | | met |
 | Quiescent current, eco mode | at most 12 uA (stretch 8 uA) | 11.78 uA | | | met, stretch missed |
 | Phase margin, full mode, 0 to 15 mA | at least 45 deg | 48.2 deg | 48.8 deg | 49.1 deg | met |
@@ -59,8 +68,8 @@ The mismatch rows take 30 fixed-seed samples at each corner.
 | Start-up overshoot | at most 5 % | 0.00 % | 2.77 % | 0.00 % | met |
 | Bias current 200 us after EN | at least 0.1 uA | 1.115 uA | 0.781 uA | 1.507 uA | met |
 | Output step on a MODE change at 1 mA | at most 60 mV | 14.2 mV | 10.2 mV | 17.4 mV | met |
-| Model undershoot against the transistors | within 20 % | | | | not built |
-| Model self-checks failed | none | | | | not built |
+| Model undershoot against the transistors (model) | within 20 % | 7.8 % | 3.5 % | 9.6 % | met |
+| Model self-checks failed (model) | none | 0 | 0 | 0 | met |
 
 The project's own configuration adds four rows, from the design review:
 
@@ -68,13 +77,22 @@ The project's own configuration adds four rows, from the design review:
 |---|---|---|---|---|---|
 | Phase margin, full mode, no load | at least 45 deg | 60.1 deg | 61.2 deg | 55.2 deg | met |
 | Phase margin, eco mode, 1 mA | at least 45 deg | 49.7 deg | 50.6 deg | 47.9 deg | met |
-| Phase margin at 1 mA under mismatch, both modes, 10 samples | at least 45 deg | | | 4 of 20 runs give a figure (47.4 to 49.9 deg) | **missed** |
+| Phase margin at 1 mA under mismatch, both modes, 10 samples | at least 45 deg | | | 4 of 20 runs give a figure (47.4 to 49.9 deg) | **missed** (`runs/26`) |
 | Highest voltage on or across a thin-oxide device | at most 1.95 V | 1.548 V | 1.675 V | 1.453 V | met |
 
-Figures printed for the datasheet, with no limit in the specification: the start-up time from EN to
-the output's last entry into 1 % of its final value is 28.0 to 30.2 us at tt, 33.8 to 37.5 us at
-ss_cold and 22.1 to 23.3 us at ff_hot, and the overshoot when the load drops back from 15 to 1 mA in
-1 us is 80.9, 78.1 and 81.2 mV at worst at the three corners (same run).
+In `runs/33` the two output rows under mismatch print no statistic, because two ss_cold samples give
+no figure (below), and the margin under mismatch again gives a figure in 4 of 20 runs. Their
+figures above are from `runs/26`, on the same circuit. Three rows stand unmet, each with three
+recorded attempts and the analysis that shows them out of reach in this architecture.
+
+The model rows compare the model's undershoot for the 1 to 15 mA step with that of the transistor
+step run in the same command, at 0 and 100 pF, and count the failed checks of the model's own
+testbench (33 at tt, and 31 at the other corners, where the specification sets no quiescent
+current). The planted fault that shorts a unit of the feedback divider moves the fitted ratio, and
+the model then fails 12 of its checks at every corner (`runs/33`).
+
+The figures that have no limit in the specification (dropout, ground current, noise, start-up time,
+load release, PSRR against frequency, regulation, area) are in the datasheet, each with its run.
 
 The output spread under mismatch is about 26 to 38 mV a sigma, mostly from the stage 1 mirror, whose
 gm is six to eight times the input pair's (`doc/offset.rst`). Three changes of stage 1 that cut it
@@ -156,6 +174,10 @@ make render      # the picture of the layout, doc/noureg_core_layout.png
 make test        # what CI runs: the measurement tests, the layout, then signoff run on each configuration
 ```
 
+`make model` runs the model command testbench at tt: the block testbenches, the fit, the Verilator
+build and run of the model's testbench, and the transistor load step. `make records` runs the model's
+long records (PSRR against frequency, line transients, a sweep of load steps), `make figures` the
+datasheet figures with no limit, and `make plots` the datasheet plots; CI runs none of these.
 `make blocks` runs each block's own testbench at tt. `make crossings` runs the block testbenches and
 the short row testbenches (loop, startup, step) at the crossings of process, supply, temperature and
 passives in `crossings/noureg_crossings.toml`, which holds them to the specification's limits. It is
@@ -182,10 +204,12 @@ EN and MODE are CMOS levels referred to VIN, with their threshold near VIN/2.
 | `cells/` | one SPICE subcircuit a block, and the top levels `noureg_loop` and `noureg` |
 | `benches/` | ngspice testbenches, and `measure.py`, which takes the row figures from their data |
 | `layout/` | the core's Magic script and the script that renders its picture |
-| `tests/` | tests of `measure.py` on synthetic data in `tests/cases/` (written by `tests/cases/make_cases.py`), and the planted faults in `tests/faults/` |
+| `model/` | the real-number model and its testbench, the fit of its parameters, the model command testbench, and the long records |
+| `characterise/` | the configuration of the datasheet figures that have no limit (dropout, ground current, noise), run outside CI by `make figures` |
+| `tests/` | tests of the measurement code, the fit and the model on inputs in `tests/cases/` (written by the scripts there), and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations of the regulator and of the drawn core, the locked limits and the open items |
 | `crossings/` | the configuration of the crossings, run outside CI by `make crossings` |
-| `doc/` | the design review table, design notes and a note on each design failure met |
+| `doc/` | the datasheet, the design review table, design notes, a note on each design failure met, and the plots in `doc/plots/` with the script that draws them |
 | `runs/` | the runs that the figures in this file and in `doc/` come from |
 
 ## Tools
@@ -198,5 +222,7 @@ EN and MODE are CMOS levels referred to VIN, with their threshold near VIN/2.
 | Magic | draws the core (`make layout`); signoff also runs its DRC and extraction |
 | Netgen | LVS of the core, called by `signoff` |
 | KLayout | DRC of the core, called by `signoff`; its Python module (`$PYTHON_EXE`) renders the layout picture |
-| Python 3 | `benches/measure.py` and its tests, standard library only |
+| Python 3 | `benches/measure.py`, the model's fit and their tests, standard library only |
+| Verilator | builds the model and its testbenches (`--binary --timing`), called by the model command testbench and the tests |
+| matplotlib | the datasheet plots (`make plots`), from Debian's `python3-matplotlib` under `/usr/bin/python3`; CI does not plot |
 | GNU make | the targets above |

@@ -44,13 +44,13 @@ The macro needs no external parts. Route VIN and VSS wide: at 15 mA, 1 Ohm of su
 at 100 pF or less, since the loop was designed and checked with 0 and 100 pF at VOUT. More
 capacitance lowers the loop's crossover at light load and was not simulated.
 
-Change MODE only while the load is at 1 mA or less. Eco mode regulates up to 1 mA, and the full
-mode's larger minimum-load sink and bias come on within a few microseconds of the MODE edge. EN high
+Change MODE only while the load is at 1 mA or less, since eco mode regulates up to 1 mA. At 1 mA a
+change either way moves the output by at most 17.4 mV (`runs/33`). EN high
 starts the bias, and the reference ramps through the soft-start capacitor with a time constant of
-6 to 7.4 us, so the output reaches 1 % of its final value 22 to 38 us after EN.
+4.8 to 7.4 us, so the output reaches 1 % of its final value 22 to 38 us after EN (`runs/26`).
 
 The output noise is high for an RF rail (about 0.24 mVrms from 100 Hz to 100 kHz at 8 mA, an
-estimate), because stage 1 runs on about 1 uA. A noise-sensitive LNA should add its own filtering.
+estimate from `.noise` in `runs/30`), because stage 1 runs on about 1 uA. A noise-sensitive LNA should add its own filtering.
 
 ## Electrical characteristics
 
@@ -64,15 +64,81 @@ condition says otherwise. The runs are in `runs/`.
 
 ### Rows of the specification
 
-TABLE_ROWS
+| Figure | Condition | Limit | tt | ss_cold | ff_hot | Source | Run |
+|---|---|---|---|---|---|---|---|
+| Output, lowest | line, load and mode, 27 C | at least 1.164 V | 1.1942 V | | | extracted | runs/33 |
+| Output, highest | line, load and mode, 27 C | at most 1.236 V | 1.2013 V | | | extracted | runs/33 |
+| Output, lowest | line, load, mode, -40 to 85 C | at least 1.164 V | 1.1875 V | 1.1835 V | 1.1890 V | extracted | runs/33 |
+| Output, highest | line, load, mode, -40 to 85 C | at most 1.236 V | 1.2016 V | 1.2015 V | 1.2017 V | extracted | runs/33 |
+| Output, mean less 3 sigma | mismatch, 30 samples, untrimmed | at least 1.164 V | **1.1067 V** | **1.0908 V** (28 of 30) | **1.1158 V** | extracted | runs/26 |
+| Output, mean plus 3 sigma | mismatch, 30 samples, untrimmed | at most 1.236 V | **1.3278 V** | **1.3226 V** (28 of 30) | **1.3111 V** | extracted | runs/26 |
+| Quiescent current, full mode | no load | at most 110 uA | 86.06 uA | | | extracted | runs/33 |
+| Quiescent current, eco mode | no load | at most 12 uA | 11.78 uA | | | extracted | runs/33 |
+| Quiescent current, eco mode (stretch) | no load | at most 8 uA | **11.78 uA** | | | extracted | runs/33 |
+| Phase margin, full mode | 0 to 15 mA, 0 and 100 pF | at least 45 deg | 48.2 deg | 48.8 deg | 49.1 deg | extracted | runs/33 |
+| Phase margin, eco mode | 0 to 1 mA, 0 and 100 pF | at least 45 deg | 49.4 deg | 49.4 deg | 47.1 deg | extracted | runs/33 |
+| Undershoot | 1 to 15 mA in 1 us, full mode, 0 and 100 pF | at most 80 mV | 74.4 mV | 68.6 mV | 74.9 mV | extracted | runs/33 |
+| PSRR at 100 kHz | 8 mA, full mode | at least 26 dB (stretch 34 dB) | 39.2 dB | 36.8 dB | 40.3 dB | extracted | runs/33 |
+| Start-up, deviation from 1.2 V | 150 to 200 us after EN, both modes | at most 1 % | 0.084 % | 0.047 % | 0.140 % | extracted | runs/33 |
+| Start-up overshoot | both modes, 0 and 100 pF | at most 5 % | 0.00 % | 2.77 % | 0.00 % | extracted | runs/33 |
+| Bias current after start-up | 200 us after EN | at least 0.1 uA | 1.115 uA | 0.781 uA | 1.507 uA | extracted | runs/33 |
+| Output step on a MODE change | 1 mA, either way, 0 and 100 pF | at most 60 mV | 14.2 mV | 10.2 mV | 17.4 mV | extracted | runs/33 |
+| Model undershoot against the transistors | same step, worst of 0 and 100 pF | within 20 % | 7.8 % | 3.5 % | 9.6 % | model | runs/33 |
+| Model self-checks failed | 33 checks at tt, 31 elsewhere | none | 0 | 0 | 0 | model | runs/33 |
+| Phase margin, full mode, no load | 0 and 100 pF (design review) | at least 45 deg | 60.1 deg | 61.2 deg | 55.2 deg | extracted | runs/33 |
+| Phase margin, eco mode, 1 mA | 0 and 100 pF (design review) | at least 45 deg | 49.7 deg | 50.6 deg | 47.9 deg | extracted | runs/33 |
+| Phase margin under mismatch | 1 mA, both modes, 10 samples, ff_hot only (design review) | at least 45 deg | | | **4 of 20 runs give a figure**, 47.4 to 49.9 deg | extracted | runs/26, runs/33 |
+| Thin-oxide device voltage | VIN ramp, EN toggling, start-up | at most 1.95 V | 1.548 V | 1.675 V | 1.453 V | extracted | runs/33 |
+
+Figures in bold miss their limit. The two output rows under mismatch and the margin under mismatch
+have three recorded attempts each and stand open (see Limits of this version). In the whole run of
+`runs/33` the mismatch rows print no statistic, because two ss_cold samples regulate more than 10 %
+high in eco mode at no load and give no figure; the statistics above are over the other samples,
+from the run of `runs/26` on the same circuit.
 
 ### Figures beside the specification
 
-TABLE_FIGURES
+| Figure | Condition | tt | ss_cold | ff_hot | Source | Run |
+|---|---|---|---|---|---|---|
+| Dropout, VIN - VOUT where VOUT is 2 % below its nominal | 15 mA, full mode | 851 mV | 775 mV | 934 mV | extracted | runs/30 |
+| Output at VIN 2.2 V | 15 mA, full mode | 1.1946 V | 1.1957 V | 1.1906 V | extracted | runs/30 |
+| Ground current (VIN current less load) | full mode, no load / 15 mA | 86.1 / 1421 uA | 60.0 / 1473 uA | 114.5 / 1404 uA | extracted | runs/30 |
+| Ground current | eco mode, no load / 1 mA | 11.8 / 113.6 uA | 8.5 / 117.6 uA | 15.7 / 113.6 uA | extracted | runs/30 |
+| Overshoot on load release | 15 to 1 mA in 1 us, worst of 0 and 100 pF | 80.9 mV | 78.1 mV | 81.2 mV | extracted | runs/26 |
+| Start-up time, EN to within 1 % | no load, both modes, 0 and 100 pF | 28.0 to 30.2 us | 33.8 to 37.5 us | 22.1 to 23.3 us | extracted | runs/26 |
+| Soft-start time constant | reference divider and Css | 6.05 us | 7.40 us | 4.78 us | extracted (block) | runs/33 |
+| Output noise, estimate from .noise | 8 mA, full mode, 100 Hz to 100 kHz | 239 uVrms | 233 uVrms | 242 uVrms | extracted | runs/30 |
+| Output noise, estimate from .noise | no load, eco mode, 10 Hz to 1 MHz | 686 uVrms | 635 uVrms | 738 uVrms | extracted | runs/30 |
+| Noise density, estimate from .noise | 8 mA, full mode, at 1 kHz / 100 kHz | 2.41 / 0.435 uV/rtHz | 2.37 / 0.418 uV/rtHz | 2.43 / 0.443 uV/rtHz | extracted | runs/30 |
+| PSRR | 8 mA, full mode, at 1 kHz / 100 kHz / 1 MHz | 47.0 / 39.2 / 20.2 dB | | | extracted | runs/29 |
+| PSRR | 8 mA, full mode, at 1 kHz / 100 kHz / 1 MHz | 46.9 / 38.7 / 19.6 dB | | | model | runs/32 |
+| Load regulation | no load to top load, 2.5 V, full / eco mode | 0.208 / 0.945 mV/mA | | | extracted | runs/29 |
+| Line regulation | 2.2 to 2.7 V, full mode, no load / 15 mA | 1.91 / 8.83 mV/V | | | extracted | runs/29 |
+| Line regulation | 2.2 to 2.7 V, eco mode, no load / 1 mA | 1.67 / 2.28 mV/V | | | extracted | runs/29 |
+| Line transient | 2.2 to 2.7 V in 1 us, full mode, 1 / 15 mA | 15.7 / 12.3 mV | | | model | runs/32 |
+| Unity-gain frequency and margin | full mode, no load, 0 / 100 pF | 1.49 MHz, 60.1 deg / 0.76 MHz, 62.8 deg | | | extracted | runs/29 |
+| Unity-gain frequency and margin | full mode, 15 mA, 0 / 100 pF | 30.3 MHz, 48.2 deg / 17.1 MHz, 57.3 deg | | | extracted | runs/29 |
+| Unity-gain frequency and margin | eco mode, no load, 0 / 100 pF | 150 kHz, 65.0 deg / 79 kHz, 56.3 deg | | | extracted | runs/29 |
+| Unity-gain frequency and margin | eco mode, 1 mA, 0 / 100 pF | 11.1 MHz, 49.7 deg / 5.9 MHz, 59.8 deg | | | extracted | runs/29 |
+| Undershoot | 1 to 15 mA in 1 us, 0 / 100 pF | 65.4 / 72.9 mV | 61.4 / 66.6 mV | 66.7 / 75.5 mV | model | runs/33 |
+| Undershoot, beside the model's | same step, 0 / 100 pF | 71.0 / 74.4 mV | 63.7 / 68.6 mV | 73.8 / 74.9 mV | extracted | runs/33 |
+| Undershoot, larger steps | 1 to 15 mA in 100 ns / 0 to 15 mA in 1 us, no external C | 330 / 351 mV | | | model | runs/32 |
+| PSRR at 100 kHz | 8 mA, full mode | 38.7 dB | 36.2 dB | 40.3 dB | model | runs/33 |
+| Quiescent current, full / eco mode | no load | 86.1 / 11.79 uA | 60.1 / 8.50 uA | 114.6 / 15.76 uA | model | runs/33 |
+| Area of the drawn core | bounding box, 107.8 x 249.8 um | 0.027 mm2 | | | layout | runs/26 |
+| Area of the macro | estimate, see below | about 0.14 mm2 | | | estimate | |
+
+The macro's area is an estimate from the cell netlists, since only the core is drawn: the core
+(26,900 um2), 55 output capacitor units of 30 x 30 um at a 32 um pitch (56,300 um2), 16 soft-start
+units of 25 x 25 um (11,700 um2), the 49 resistor units and two Cff capacitors of the dividers
+(about 11,000 um2), and twelve pass device units with their guard rings (about 7,000 um2), which
+add to about 113,000 um2, and a fifth more for wiring.
 
 ## Curves
 
-All curves are from the extracted core at tt (`runs/29-plots.txt`).
+All curves are from the extracted core at tt (`runs/34-plots.txt`, which repeats the transistor
+curves of `runs/29`). The last one sets the model against the transistor step that its command ran
+at the same corner.
 
 | | |
 |---|---|
@@ -108,10 +174,26 @@ parameter file that the model reads (`+parameters=PATH`). The command testbench 
 does the whole chain at a corner and leaves the file in its run folder; `make model` runs it at tt.
 
 The model is not a noise or mismatch model, it takes its temperature from the corner of its
-parameter file, and its dropout is a plain on-resistance. Below about 100 uA of pass current the
-fit is rougher (log error 0.3 to 1 against 0.05 to 0.13 from 1 mA up), so light-load transients in
-the model are indicative only.
+parameter file, and its dropout is a plain on-resistance. Near the loop's crossover the fit's rms log error
+is 0.02 to 0.05 from 1 mA up and 0.09 to 0.19 below (about 1.6 dB and 11 deg at worst, eco mode at
+no load; `runs/34`), so light-load transients in the model are indicative only.
 
 ## Limits of this version
 
-LIMITS_TEXT
+Three rows of the specification stand unmet, each with three recorded attempts and the analysis
+that shows them out of reach in this architecture:
+
+- The output spread under mismatch is about 26 to 38 mV a sigma, untrimmed, against the 36 mV that
+  the 3 % window leaves at 3 sigma. Most of it comes from the stage 1 mirror, which carries six to
+  eight times the input pair's transconductance in weak inversion (`doc/offset.rst`). The attempts
+  of `runs/16` cut it to 6 to 13 mV and lost the phase margin; design review cases V6 to V10 show
+  why. A trim, which later work adds, or a changed stage 1 closes it.
+- The margin under mismatch at 1 mA, ff_hot: the local loop through the stage 2 replicas passes a
+  gain of 1 in half of the samples (design review, case V8; `runs/17`). A load step under mismatch
+  regulates without ringing in every sample (`runs/28`).
+
+Beside the specification, the macro misses the eco quiescent current stretch goal (11.8 against
+8 uA), the crossings of process, supply, temperature and passives miss the undershoot at four hot
+crossings (up to 111.5 mV) and the margin at three cold ones (down to 42.0 deg) (`runs/27`), the
+dropout is 0.78 to 0.93 V because stage 2 runs out of drive before the pass device leaves
+saturation, and the output noise estimate is high for an RF rail. `signoff/pending` lists each.
