@@ -386,3 +386,60 @@ turned up on the way, each in a run of the model testbench, and each is kept wit
      - The model's line and load sweeps step from point to point and settle
        (``doc/failure_model_ramped_sweeps.rst``).
      - ``model_checks``
+
+Review of the model
+-------------------
+
+The model, its testbench, the fit, the command testbench, the divider fault and their tests went to
+a reviewer who had no part in them, with the datasheet's model section and the configuration. The
+reviewer worked cases by reading and in runs of their own, and reported five faults, each with its
+case. All five held and are mended. The reviewer also found three things that held: the divider
+fault moves the model's output (12 failed checks with the ratio 12/23), the undershoot is compared
+like for like with the transistor testbench (its 1 Ohm supply resistor moves the model's figure by
+0.4 mV), and a fit with its sign flipped fails 6 to 12 checks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - MR1
+     - The supply gains went between load points straight while the loop gains went on a log
+       scale, so the line regulation, their ratio, was wrong between points: 20.4 mV/V at 10 uA in
+       eco mode against 1.50 and 1.82 mV/V at the points either side and 1.89 mV/V on the
+       transistors (tt).
+     - wrong model figure
+     - The supply gains go as their ratios to the loop gains
+       (``doc/failure_model_line_gain_between_points.rst``).
+     - ``tests/test_model.py``, DC levels between points
+   * - MR2
+     - The offset and both supply terms could change sign and every test and all 33 checks still
+       passed, since the tests held zero offset and zero supply gains, and the checks have 36 mV
+       of room.
+     - check that can't fail
+     - A known-answer testbench with three distinct points gives the DC level at and between them
+       at two supplies, by hand, within 50 uV. Both sign flips now fail it.
+     - ``tests/test_model.py``
+   * - MR3
+     - With EN tied to VIN, the model regulated at any VIN above 0 (VOUT 0.9996 V at VIN 1.0 V,
+       where the transistors give 4.9 mV).
+     - wrong model figure
+     - The model is enabled only above the bias start-up level of its block testbench.
+     - ``tests/test_model.py``
+   * - MR4
+     - With EN low the model kept its minimum-load sink, so the output fell to 2.7 mV in 10 us at
+       no load, where the transistors hold 0.398 V; the EN-low supply current check could not fail.
+     - wrong model figure, check that can't fail
+     - With EN low only the divider discharges the output; the supply current check is gone, and
+       the EN-low check says what it shows (the pass device off under 1 mA).
+     - ``tests/test_model.py``
+   * - MR5
+     - When the transistor undershoot was not positive, the command printed its figures and then
+       stopped with a traceback.
+     - minor
+     - The error is taken before anything is printed.
+     - ``model/command.py``

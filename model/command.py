@@ -184,6 +184,7 @@ def main():
         fit.write_limits(limits, LIMITS, corner)
         figures, checks = run_model(build_model(folder), parameters, limits, folder)
         transistors = transistor_steps(os.path.join(folder, "transistors"), header, netlist)
+        error_pct = undershoot_error(figures, transistors)
     except (CommandFailed, fit.FitFailed, BadData) as error:
         print(f"command.py: {error}", file=sys.stderr)
         return 1
@@ -200,7 +201,7 @@ def main():
     for name, value in figures.items():
         if name.startswith("model_"):
             print(f"{name} = {value:.6g}")
-    print(f"undershoot_err_pct = {undershoot_error(figures, transistors):.6g}")
+    print(f"undershoot_err_pct = {error_pct:.6g}")
     print(f"failed_checks = {int(figures['failed_checks'])}")
     return 0
 

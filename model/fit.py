@@ -337,7 +337,8 @@ def fit_corner(runs, supply_voltage):
         "supply_voltage": supply_voltage,
         "output_capacitance": capacitance,
         "feedback_ratio": need(divider, "ratio", "feedback divider bench"),
-        "feedback_current": need(divider, "idiv_ua", "feedback divider bench") * 1e-6,
+        # the divider bench drives its top at the nominal output
+        "feedback_conductance": need(divider, "idiv_ua", "feedback divider bench") * 1e-6 / NOMINAL_VOUT,
         "reference_ratio": need(reference, "ratio", "reference divider bench"),
         "softstart_time_constant": need(reference, "tau_us", "reference divider bench") * 1e-6,
         "pass_on_resistance": need(device, "ron_200mv_ohm", "pass device bench"),
@@ -345,6 +346,9 @@ def fit_corner(runs, supply_voltage):
     bias = block("bias_start")
     if need(bias, "ibias_ua", "bias start-up bench") < BIAS_FLOOR * 1e6:
         raise FitFailed(f"the bias core does not start in the bias bench ({bias['ibias_ua']:.3g} uA)")
+    blocks["bias_start_voltage"] = need(bias, "vin_start_v", "bias start-up bench")
+    if not blocks["bias_start_voltage"] < supply_voltage:
+        raise FitFailed(f"the bias core starts at VIN {blocks['bias_start_voltage']:.4g} V, not below the corner's {supply_voltage:.4g} V")
     for name, value in blocks.items():
         if not value > 0:
             raise FitFailed(f"{name} is {value:.4g}, and must be positive")

@@ -50,13 +50,14 @@ module noureg_model #(
   real supply_voltage;
   real output_capacitance;
   real feedback_ratio;
-  real feedback_current;
+  real feedback_conductance;
+  real bias_start_voltage;
   real reference_ratio;
   real softstart_time_constant;
   real pass_on_resistance;
 
-  string corner_names [7] = '{"supply_voltage", "output_capacitance", "feedback_ratio", "feedback_current",
-                              "reference_ratio", "softstart_time_constant", "pass_on_resistance"};
+  string corner_names [8] = '{"supply_voltage", "output_capacitance", "feedback_ratio", "feedback_conductance",
+                              "reference_ratio", "softstart_time_constant", "pass_on_resistance", "bias_start_voltage"};
 
   int  points [MODES];
   real table_value [MODES][MOST_POINTS][FIELDS];
@@ -181,7 +182,8 @@ module noureg_model #(
       "supply_voltage":          supply_voltage = value;
       "output_capacitance":      output_capacitance = value;
       "feedback_ratio":          feedback_ratio = value;
-      "feedback_current":        feedback_current = value;
+      "feedback_conductance":    feedback_conductance = value;
+      "bias_start_voltage":      bias_start_voltage = value;
       "reference_ratio":         reference_ratio = value;
       "softstart_time_constant": softstart_time_constant = value;
       "pass_on_resistance":      pass_on_resistance = value;
@@ -204,7 +206,8 @@ module noureg_model #(
   // Each gain, pole and time must be positive, and the pass current must rise from point to point.
   function automatic void check_parameters();
     if (!(supply_voltage > 0 && output_capacitance > 0 && feedback_ratio > 0 && feedback_ratio < 1 &&
-          feedback_current > 0 && reference_ratio > 0 && reference_ratio < 1 && softstart_time_constant > 0 &&
+          feedback_conductance > 0 && bias_start_voltage > 0 && bias_start_voltage < supply_voltage &&
+          reference_ratio > 0 && reference_ratio < 1 && softstart_time_constant > 0 &&
           pass_on_resistance > 0))
       $fatal(1, "noureg_model: a corner parameter is out of its range");
     for (int index = 0; index < MODES; index++)
@@ -258,8 +261,14 @@ module noureg_model #(
     proportional_gain = between(table_value[index][segment][PROPORTIONAL_GAIN], table_value[index][segment + 1][PROPORTIONAL_GAIN], share, 1);
     gate_pole = between(table_value[index][segment][GATE_POLE], table_value[index][segment + 1][GATE_POLE], share, 1);
     loop_delay = between(table_value[index][segment][DELAY], table_value[index][segment + 1][DELAY], share, 0);
-    supply_integral_gain = between(table_value[index][segment][SUPPLY_INTEGRAL_GAIN], table_value[index][segment + 1][SUPPLY_INTEGRAL_GAIN], share, 0);
-    supply_direct_gain = between(table_value[index][segment][SUPPLY_DIRECT_GAIN], table_value[index][segment + 1][SUPPLY_DIRECT_GAIN], share, 0);
+    // The supply gains go as their ratios to the loop gains that they work against, so that the line
+    // regulation, which is that ratio, runs straight from point to point.
+    supply_integral_gain = integral_gain * between(
+        table_value[index][segment][SUPPLY_INTEGRAL_GAIN] / table_value[index][segment][INTEGRAL_GAIN],
+        table_value[index][segment + 1][SUPPLY_INTEGRAL_GAIN] / table_value[index][segment + 1][INTEGRAL_GAIN], share, 0);
+    supply_direct_gain = proportional_gain * between(
+        table_value[index][segment][SUPPLY_DIRECT_GAIN] / table_value[index][segment][PROPORTIONAL_GAIN],
+        table_value[index][segment + 1][SUPPLY_DIRECT_GAIN] / table_value[index][segment + 1][PROPORTIONAL_GAIN], share, 0);
     input_offset = between(table_value[index][segment][INPUT_OFFSET], table_value[index][segment + 1][INPUT_OFFSET], share, 0);
     amplifier_current = between(table_value[index][segment][AMPLIFIER_CURRENT], table_value[index][segment + 1][AMPLIFIER_CURRENT], share, 1);
     // The minimum-load sink and the feedback divider draw the pass current of the no-load point at
@@ -297,7 +306,8 @@ module noureg_model #(
     real delayed;
     real next_vout;
 
-    enabled = (en - vss) > 0.5 * (vin - vss);
+    // The bias core starts only once VIN has reached its start-up level.
+    enabled = (en - vss) > 0.5 * (vin - vss) && vin - vss >= bias_start_voltage;
     full = (mode - vss) > 0.5 * (vin - vss);
     most = (vin > vout ? vin - vout : 0.0) / pass_on_resistance;
     look_up(full, pass_current);
@@ -307,7 +317,7 @@ module noureg_model #(
       reference_level += (reference_ratio * (vref - vss) - reference_level) * (1.0 - $exp(-TIME_STEP / softstart_time_constant));
       error = reference_level + input_offset - feedback_ratio * (vout - vss);
       command = clamp(command + integral_gain * error * TIME_STEP - proportional_gain * (vout - vout_last)
-                      + supply_integral_gain * (vin - supply_voltage) * TIME_STEP + supply_direct_gain * (vin - vin_last),
+                      + supply_integral_gain * (vin - vss - supply_voltage) * TIME_STEP + supply_direct_gain * (vin - vin_last),
                       0.0, most);
     end else begin
       // EN low discharges Css and pulls GATE to VIN
@@ -325,8 +335,10 @@ module noureg_model #(
     pass_current = clamp(gate_current, 0.0, most);
 
     // output node
-    next_vout = vout + (pass_current - load_current - floor_conductance * (vout - vss)) * TIME_STEP
-                / (output_capacitance + load_capacitance);
+    // With EN low the minimum-load sink is off with the bias, and the feedback divider alone
+    // discharges the output.
+    next_vout = vout + (pass_current - load_current - (enabled ? floor_conductance : feedback_conductance) * (vout - vss))
+                * TIME_STEP / (output_capacitance + load_capacitance);
     vout_last = vout;
     vout = next_vout > vss ? next_vout : vss;
     supply_current = enabled ? pass_current + amplifier_current : 0.0;

@@ -215,25 +215,36 @@ class Compose(unittest.TestCase):
             command.compose(self.deck, "/h.spice", "/n.spice", {"iload": "1m", "temperature": 27})
 
 
+def build_bench(top, source):
+    """The model built under Verilator around one testbench of tests/cases; returns its folder."""
+    build = tempfile.mkdtemp()
+    sources = [os.path.join(ROOT, "model", "noureg_model.sv"), source]
+    done = subprocess.run(["verilator", "--binary", "--timing", "-Wall", "-j", "1", "--Mdir", build, "--top-module", top,
+                           "-o", "bench", *sources], capture_output=True, text=True)
+    if done.returncode != 0:
+        shutil.rmtree(build)
+        raise RuntimeError(f"Verilator failed: {done.stdout[-2000:]}{done.stderr[-2000:]}")
+    return build
+
+
+def run_bench(build, case):
+    parameters = os.path.join(CASES, case, "parameters.txt")
+    return subprocess.run([os.path.join(build, "bench"), f"+parameters={parameters}"], capture_output=True, text=True)
+
+
 class ModelReader(unittest.TestCase):
-    """The model itself, built once under Verilator around a first-order testbench."""
+    """The model itself, built once around a first-order testbench."""
 
     @classmethod
     def setUpClass(cls):
-        cls.build = tempfile.mkdtemp()
-        sources = [os.path.join(ROOT, "model", "noureg_model.sv"), os.path.join(CASES, "model_first_order", "first_order_bench.sv")]
-        done = subprocess.run(["verilator", "--binary", "--timing", "-Wall", "-j", "1", "--Mdir", cls.build, "--top-module",
-                               "first_order_bench", "-o", "bench", *sources], capture_output=True, text=True)
-        if done.returncode != 0:
-            raise RuntimeError(f"Verilator failed: {done.stdout[-2000:]}{done.stderr[-2000:]}")
+        cls.build = build_bench("first_order_bench", os.path.join(CASES, "model_first_order", "first_order_bench.sv"))
 
     @classmethod
     def tearDownClass(cls):
         shutil.rmtree(cls.build)
 
     def run_bench(self, case):
-        parameters = os.path.join(CASES, case, "parameters.txt")
-        return subprocess.run([os.path.join(self.build, "bench"), f"+parameters={parameters}"], capture_output=True, text=True)
+        return run_bench(self.build, case)
 
     # C dV/dt = -g (V - V0) - dI gives dV(t) = -(dI/g)(1 - exp(-t g/C)): 100 mV over 10 ns here.
     def test_first_order_step(self):
@@ -259,6 +270,63 @@ class ModelReader(unittest.TestCase):
     def test_missing_file_is_refused(self):
         done = self.run_bench("model_no_such_case")
         self.assertNotEqual(done.returncode, 0)
+
+
+class ModelLevels(unittest.TestCase):
+    """DC levels at and between the load points, line gains, and the EN and VIN thresholds."""
+
+    # full-mode points of model_dc_levels: pass current, input offset, supply gain over integral gain
+    points = [(100e-6, 2e-3, 0.004), (1.1e-3, -1e-3, -0.002), (10.1e-3, 3e-3, 0.006)]
+    floor = 100e-6 / 1.2
+    divider = 8.333e-7
+
+    @classmethod
+    def setUpClass(cls):
+        cls.build = build_bench("dc_levels_bench", os.path.join(CASES, "model_dc_levels", "dc_levels_bench.sv"))
+        done = run_bench(cls.build, "model_dc_levels")
+        cls.output, cls.status = done.stdout, done.returncode
+
+    @classmethod
+    def tearDownClass(cls):
+        shutil.rmtree(cls.build)
+
+    def expected(self, load, supply):
+        """VOUT = (0.48 x 1.25 + offset + ratio x (VIN - 2.5)) / 0.5, with offset and ratio taken straight
+        between the points on the logarithm of the pass current, which is the load and the floor sink."""
+        vout = 1.2
+        for _ in range(5):
+            current = min(max(load + self.floor * vout, self.points[0][0]), self.points[-1][0])
+            for (low, offset_low, ratio_low), (high, offset_high, ratio_high) in zip(self.points, self.points[1:]):
+                if current <= high:
+                    break
+            share = math.log(current / low) / math.log(high / low)
+            offset = offset_low + share * (offset_high - offset_low)
+            ratio = ratio_low + share * (ratio_high - ratio_low)
+            vout = (0.48 * 1.25 + offset + ratio * (supply - 2.5)) / 0.5
+        return vout
+
+    def test_levels_at_and_between_points(self):
+        self.assertEqual(self.status, 0, self.output)
+        levels = re.findall(r"(?m)^level (\S+) (\S+) (\S+)$", self.output)
+        self.assertEqual(len(levels), 8)
+        for load, supply, vout in levels:
+            with self.subTest(load=load, supply=supply):
+                self.assertAlmostEqual(float(vout), self.expected(float(load), float(supply)), delta=5e-5)
+
+    def test_line_gain_signs(self):
+        found = {(float(load), float(supply)): float(vout) for load, supply, vout in re.findall(r"(?m)^level (\S+) (\S+) (\S+)$", self.output)}
+        self.assertAlmostEqual(found[0.0, 2.7] - found[0.0, 2.5], 0.004 * 0.2 / 0.5, delta=5e-5)
+        self.assertAlmostEqual(found[1e-3, 2.7] - found[1e-3, 2.5], -0.002 * 0.2 / 0.5, delta=5e-5)
+
+    def test_off_below_the_bias_start_level(self):
+        self.assertEqual(float(re.search(r"(?m)^below_start (\S+)$", self.output)[1]), 0.0)
+
+    # With EN low only the divider discharges 100 pF: 1.2 V falls by exp(-50 us x 0.83 uS / 100 pF).
+    def test_en_low_discharges_through_the_divider(self):
+        before = float(re.search(r"(?m)^before_off (\S+)$", self.output)[1])
+        after, current = map(float, re.search(r"(?m)^after_off (\S+) (\S+)$", self.output).groups())
+        self.assertAlmostEqual(after / before, math.exp(-50e-6 * self.divider / 100e-12), delta=1e-3)
+        self.assertEqual(current, 0.0)
 
 
 if __name__ == "__main__":

@@ -87,7 +87,7 @@ recorded attempts and the analysis that shows them out of reach in this architec
 
 The model rows compare the model's undershoot for the 1 to 15 mA step with that of the transistor
 step run in the same command, at 0 and 100 pF, and count the failed checks of the model's own
-testbench (33 at tt, and 31 at the other corners, where the specification sets no quiescent
+testbench (32 at tt, and 30 at the other corners, where the specification sets no quiescent
 current). The planted fault that shorts a unit of the feedback divider moves the fitted ratio, and
 the model then fails 12 of its checks at every corner (`runs/33`).
 

@@ -84,7 +84,7 @@ condition says otherwise. The runs are in `runs/`.
 | Bias current after start-up | 200 us after EN | at least 0.1 uA | 1.115 uA | 0.781 uA | 1.507 uA | extracted | runs/33 |
 | Output step on a MODE change | 1 mA, either way, 0 and 100 pF | at most 60 mV | 14.2 mV | 10.2 mV | 17.4 mV | extracted | runs/33 |
 | Model undershoot against the transistors | same step, worst of 0 and 100 pF | within 20 % | 7.8 % | 3.5 % | 9.6 % | model | runs/33 |
-| Model self-checks failed | 33 checks at tt, 31 elsewhere | none | 0 | 0 | 0 | model | runs/33 |
+| Model self-checks failed | 32 checks at tt, 30 elsewhere | none | 0 | 0 | 0 | model | runs/33 |
 | Phase margin, full mode, no load | 0 and 100 pF (design review) | at least 45 deg | 60.1 deg | 61.2 deg | 55.2 deg | extracted | runs/33 |
 | Phase margin, eco mode, 1 mA | 0 and 100 pF (design review) | at least 45 deg | 49.7 deg | 50.6 deg | 47.9 deg | extracted | runs/33 |
 | Phase margin under mismatch | 1 mA, both modes, 10 samples, ff_hot only (design review) | at least 45 deg | | | **4 of 20 runs give a figure**, 47.4 to 49.9 deg | extracted | runs/26, runs/33 |
@@ -111,18 +111,18 @@ from the run of `runs/26` on the same circuit.
 | Output noise, estimate from .noise | no load, eco mode, 10 Hz to 1 MHz | 686 uVrms | 635 uVrms | 738 uVrms | extracted | runs/30 |
 | Noise density, estimate from .noise | 8 mA, full mode, at 1 kHz / 100 kHz | 2.41 / 0.435 uV/rtHz | 2.37 / 0.418 uV/rtHz | 2.43 / 0.443 uV/rtHz | extracted | runs/30 |
 | PSRR | 8 mA, full mode, at 1 kHz / 100 kHz / 1 MHz | 47.0 / 39.2 / 20.2 dB | | | extracted | runs/29 |
-| PSRR | 8 mA, full mode, at 1 kHz / 100 kHz / 1 MHz | 46.9 / 38.7 / 19.6 dB | | | model | runs/32 |
+| PSRR | 8 mA, full mode, at 1 kHz / 100 kHz / 1 MHz | 46.9 / 38.7 / 19.6 dB | | | model | runs/35 |
 | Load regulation | no load to top load, 2.5 V, full / eco mode | 0.208 / 0.945 mV/mA | | | extracted | runs/29 |
 | Line regulation | 2.2 to 2.7 V, full mode, no load / 15 mA | 1.91 / 8.83 mV/V | | | extracted | runs/29 |
 | Line regulation | 2.2 to 2.7 V, eco mode, no load / 1 mA | 1.67 / 2.28 mV/V | | | extracted | runs/29 |
-| Line transient | 2.2 to 2.7 V in 1 us, full mode, 1 / 15 mA | 15.7 / 12.3 mV | | | model | runs/32 |
+| Line transient | 2.2 to 2.7 V in 1 us, full mode, 1 / 15 mA | 15.7 / 12.3 mV | | | model | runs/35 |
 | Unity-gain frequency and margin | full mode, no load, 0 / 100 pF | 1.49 MHz, 60.1 deg / 0.76 MHz, 62.8 deg | | | extracted | runs/29 |
 | Unity-gain frequency and margin | full mode, 15 mA, 0 / 100 pF | 30.3 MHz, 48.2 deg / 17.1 MHz, 57.3 deg | | | extracted | runs/29 |
 | Unity-gain frequency and margin | eco mode, no load, 0 / 100 pF | 150 kHz, 65.0 deg / 79 kHz, 56.3 deg | | | extracted | runs/29 |
 | Unity-gain frequency and margin | eco mode, 1 mA, 0 / 100 pF | 11.1 MHz, 49.7 deg / 5.9 MHz, 59.8 deg | | | extracted | runs/29 |
 | Undershoot | 1 to 15 mA in 1 us, 0 / 100 pF | 65.4 / 72.9 mV | 61.4 / 66.6 mV | 66.7 / 75.5 mV | model | runs/33 |
 | Undershoot, beside the model's | same step, 0 / 100 pF | 71.0 / 74.4 mV | 63.7 / 68.6 mV | 73.8 / 74.9 mV | extracted | runs/33 |
-| Undershoot, larger steps | 1 to 15 mA in 100 ns / 0 to 15 mA in 1 us, no external C | 330 / 351 mV | | | model | runs/32 |
+| Undershoot, larger steps | 1 to 15 mA in 100 ns / 0 to 15 mA in 1 us, no external C | 330 / 351 mV | | | model | runs/35 |
 | PSRR at 100 kHz | 8 mA, full mode | 38.7 dB | 36.2 dB | 40.3 dB | model | runs/33 |
 | Quiescent current, full / eco mode | no load | 86.1 / 11.79 uA | 60.1 / 8.50 uA | 114.6 / 15.76 uA | model | runs/33 |
 | Area of the drawn core | bounding box, 107.8 x 249.8 um | 0.027 mm2 | | | layout | runs/26 |
@@ -166,9 +166,16 @@ pass current follows through the gate lag and a short delay into the output capa
     I_pass        = command, delayed by t_d and lagged by the pole w_gate, within 0 and (VIN - VOUT) / R_on
     C dVOUT/dt    = I_pass - I_load - G_floor VOUT
 
+At DC the output is (VREFD + offset + (b_int / a_int) (VIN - VIN0)) / k, so the divider ratios set
+its level and b_int / a_int its line regulation. VREFD follows 0.48 VREF through the soft-start time
+constant. The model is enabled while EN is above VIN/2 and VIN is above the level at which the bias
+core starts in its block testbench (about 1.27 V at tt). With EN low the pass device is off, the
+minimum-load sink G_floor is off with the bias, and only the feedback divider discharges the output.
+
 The gains, the gate pole, the delay, the input offset and the amplifier's own current are fitted at
 load points (full mode 0, 0.1, 1, 4, 8 and 15 mA, eco mode 0, 0.1 and 1 mA) and interpolated on the
-logarithm of the pass current. `model/fit.py` takes them from the block testbenches of one corner
+logarithm of the pass current. The supply gains go between points as their ratios to the loop gains,
+so that the line regulation runs straight from point to point. `model/fit.py` takes them from the block testbenches of one corner
 (amplifier open loop, pass device, both dividers, output capacitor, bias start-up), and writes the
 parameter file that the model reads (`+parameters=PATH`). The command testbench `model/command.py`
 does the whole chain at a corner and leaves the file in its run folder; `make model` runs it at tt.
