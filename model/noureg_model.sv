@@ -70,6 +70,7 @@ module noureg_model #(
   real pass_current;
   real vout_last;
   real vin_last;
+  bit  stepped;
   real history [DELAY_TAPS];
   int  newest;
 
@@ -286,6 +287,7 @@ module noureg_model #(
     vout = 0.0;
     vout_last = 0.0;
     vin_last = 0.0;
+    stepped = 0;
     supply_current = 0.0;
     reference_level = 0.0;
     command = 0.0;
@@ -311,6 +313,8 @@ module noureg_model #(
     full = (mode - vss) > 0.5 * (vin - vss);
     most = (vin > vout ? vin - vout : 0.0) / pass_on_resistance;
     look_up(full, pass_current);
+    if (!stepped) vin_last = vin;
+    stepped = 1;
 
     // soft start and stage 1
     if (enabled) begin
@@ -320,7 +324,7 @@ module noureg_model #(
                       + supply_integral_gain * (vin - vss - supply_voltage) * TIME_STEP + supply_direct_gain * (vin - vin_last),
                       0.0, most);
     end else begin
-      // EN low discharges Css and pulls GATE to VIN
+      // off: Css discharged, GATE at VIN
       reference_level = 0.0;
       command = 0.0;
     end
@@ -335,7 +339,7 @@ module noureg_model #(
     pass_current = clamp(gate_current, 0.0, most);
 
     // output node
-    // With EN low the minimum-load sink is off with the bias, and the feedback divider alone
+    // When off, the minimum-load sink is off with the bias, and the feedback divider alone
     // discharges the output.
     next_vout = vout + (pass_current - load_current - (enabled ? floor_conductance : feedback_conductance) * (vout - vss))
                 * TIME_STEP / (output_capacitance + load_capacitance);
