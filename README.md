@@ -40,7 +40,8 @@ run.
 
 ## Results
 
-Every figure below comes from the whole sign-off run recorded in `runs/33-signoff-run.txt`, with the
+Every figure below comes from the whole sign-off run of the last continuous integration, recorded in
+`runs/36-ci-run.txt` (the same figures as the run of `runs/33`), with the
 core (error amplifier and bias) simulated from its extracted layout and the pass device, the two
 dividers and the output capacitor from their schematics. The extraction carries wiring capacitance
 and no wiring resistance. signoff's table labels these rows "on the schematic", because four of the
@@ -80,7 +81,7 @@ The project's own configuration adds four rows, from the design review:
 | Phase margin at 1 mA under mismatch, both modes, 10 samples | at least 45 deg | | | 4 of 20 runs give a figure (47.4 to 49.9 deg) | **missed** (`runs/26`) |
 | Highest voltage on or across a thin-oxide device | at most 1.95 V | 1.548 V | 1.675 V | 1.453 V | met |
 
-In `runs/33` the two output rows under mismatch print no statistic, because two ss_cold samples give
+In `runs/36` the two output rows under mismatch print no statistic, because two ss_cold samples give
 no figure (below), and the margin under mismatch again gives a figure in 4 of 20 runs. Their
 figures above are from `runs/26`, on the same circuit. Three rows stand unmet, each with three
 recorded attempts and the analysis that shows them out of reach in this architecture.
@@ -89,7 +90,7 @@ The model rows compare the model's undershoot for the 1 to 15 mA step with that 
 step run in the same command, at 0 and 100 pF, and count the failed checks of the model's own
 testbench (32 at tt, and 30 at the other corners, where the specification sets no quiescent
 current). The planted fault that shorts a unit of the feedback divider moves the fitted ratio, and
-the model then fails 12 of its checks at every corner (`runs/33`).
+the model then fails 12 of its checks at every corner (`runs/36`).
 
 The figures that have no limit in the specification (dropout, ground current, noise, start-up time,
 load release, PSRR against frequency, regulation, area) are in the datasheet, each with its run.

@@ -45,7 +45,7 @@ at 100 pF or less, since the loop was designed and checked with 0 and 100 pF at 
 capacitance lowers the loop's crossover at light load and was not simulated.
 
 Change MODE only while the load is at 1 mA or less, since eco mode regulates up to 1 mA. At 1 mA a
-change either way moves the output by at most 17.4 mV (`runs/33`). EN high
+change either way moves the output by at most 17.4 mV (`runs/36`). EN high
 starts the bias, and the reference ramps through the soft-start capacitor with a time constant of
 4.8 to 7.4 us, so the output reaches 1 % of its final value 22 to 38 us after EN (`runs/26`).
 
@@ -66,33 +66,33 @@ condition says otherwise. The runs are in `runs/`.
 
 | Figure | Condition | Limit | tt | ss_cold | ff_hot | Source | Run |
 |---|---|---|---|---|---|---|---|
-| Output, lowest | line, load and mode, 27 C | at least 1.164 V | 1.1942 V | | | extracted | runs/33 |
-| Output, highest | line, load and mode, 27 C | at most 1.236 V | 1.2013 V | | | extracted | runs/33 |
-| Output, lowest | line, load, mode, -40 to 85 C | at least 1.164 V | 1.1875 V | 1.1835 V | 1.1890 V | extracted | runs/33 |
-| Output, highest | line, load, mode, -40 to 85 C | at most 1.236 V | 1.2016 V | 1.2015 V | 1.2017 V | extracted | runs/33 |
+| Output, lowest | line, load and mode, 27 C | at least 1.164 V | 1.1942 V | | | extracted | runs/36 |
+| Output, highest | line, load and mode, 27 C | at most 1.236 V | 1.2013 V | | | extracted | runs/36 |
+| Output, lowest | line, load, mode, -40 to 85 C | at least 1.164 V | 1.1875 V | 1.1835 V | 1.1890 V | extracted | runs/36 |
+| Output, highest | line, load, mode, -40 to 85 C | at most 1.236 V | 1.2016 V | 1.2015 V | 1.2017 V | extracted | runs/36 |
 | Output, mean less 3 sigma | mismatch, 30 samples, untrimmed | at least 1.164 V | **1.1067 V** | **1.0908 V** (28 of 30) | **1.1158 V** | extracted | runs/26 |
 | Output, mean plus 3 sigma | mismatch, 30 samples, untrimmed | at most 1.236 V | **1.3278 V** | **1.3226 V** (28 of 30) | **1.3111 V** | extracted | runs/26 |
-| Quiescent current, full mode | no load | at most 110 uA | 86.06 uA | | | extracted | runs/33 |
-| Quiescent current, eco mode | no load | at most 12 uA | 11.78 uA | | | extracted | runs/33 |
-| Quiescent current, eco mode (stretch) | no load | at most 8 uA | **11.78 uA** | | | extracted | runs/33 |
-| Phase margin, full mode | 0 to 15 mA, 0 and 100 pF | at least 45 deg | 48.2 deg | 48.8 deg | 49.1 deg | extracted | runs/33 |
-| Phase margin, eco mode | 0 to 1 mA, 0 and 100 pF | at least 45 deg | 49.4 deg | 49.4 deg | 47.1 deg | extracted | runs/33 |
-| Undershoot | 1 to 15 mA in 1 us, full mode, 0 and 100 pF | at most 80 mV | 74.4 mV | 68.6 mV | 74.9 mV | extracted | runs/33 |
-| PSRR at 100 kHz | 8 mA, full mode | at least 26 dB (stretch 34 dB) | 39.2 dB | 36.8 dB | 40.3 dB | extracted | runs/33 |
-| Start-up, deviation from 1.2 V | 150 to 200 us after EN, both modes | at most 1 % | 0.084 % | 0.047 % | 0.140 % | extracted | runs/33 |
-| Start-up overshoot | both modes, 0 and 100 pF | at most 5 % | 0.00 % | 2.77 % | 0.00 % | extracted | runs/33 |
-| Bias current after start-up | 200 us after EN | at least 0.1 uA | 1.115 uA | 0.781 uA | 1.507 uA | extracted | runs/33 |
-| Output step on a MODE change | 1 mA, either way, 0 and 100 pF | at most 60 mV | 14.2 mV | 10.2 mV | 17.4 mV | extracted | runs/33 |
-| Model undershoot against the transistors | same step, worst of 0 and 100 pF | within 20 % | 7.8 % | 3.5 % | 9.6 % | model | runs/33 |
-| Model self-checks failed | 32 checks at tt, 30 elsewhere | none | 0 | 0 | 0 | model | runs/33 |
-| Phase margin, full mode, no load | 0 and 100 pF (design review) | at least 45 deg | 60.1 deg | 61.2 deg | 55.2 deg | extracted | runs/33 |
-| Phase margin, eco mode, 1 mA | 0 and 100 pF (design review) | at least 45 deg | 49.7 deg | 50.6 deg | 47.9 deg | extracted | runs/33 |
+| Quiescent current, full mode | no load | at most 110 uA | 86.06 uA | | | extracted | runs/36 |
+| Quiescent current, eco mode | no load | at most 12 uA | 11.78 uA | | | extracted | runs/36 |
+| Quiescent current, eco mode (stretch) | no load | at most 8 uA | **11.78 uA** | | | extracted | runs/36 |
+| Phase margin, full mode | 0 to 15 mA, 0 and 100 pF | at least 45 deg | 48.2 deg | 48.8 deg | 49.1 deg | extracted | runs/36 |
+| Phase margin, eco mode | 0 to 1 mA, 0 and 100 pF | at least 45 deg | 49.4 deg | 49.4 deg | 47.1 deg | extracted | runs/36 |
+| Undershoot | 1 to 15 mA in 1 us, full mode, 0 and 100 pF | at most 80 mV | 74.4 mV | 68.6 mV | 74.9 mV | extracted | runs/36 |
+| PSRR at 100 kHz | 8 mA, full mode | at least 26 dB (stretch 34 dB) | 39.2 dB | 36.8 dB | 40.3 dB | extracted | runs/36 |
+| Start-up, deviation from 1.2 V | 150 to 200 us after EN, both modes | at most 1 % | 0.084 % | 0.047 % | 0.140 % | extracted | runs/36 |
+| Start-up overshoot | both modes, 0 and 100 pF | at most 5 % | 0.00 % | 2.77 % | 0.00 % | extracted | runs/36 |
+| Bias current after start-up | 200 us after EN | at least 0.1 uA | 1.115 uA | 0.781 uA | 1.507 uA | extracted | runs/36 |
+| Output step on a MODE change | 1 mA, either way, 0 and 100 pF | at most 60 mV | 14.2 mV | 10.2 mV | 17.4 mV | extracted | runs/36 |
+| Model undershoot against the transistors | same step, worst of 0 and 100 pF | within 20 % | 7.8 % | 3.5 % | 9.6 % | model | runs/36 |
+| Model self-checks failed | 32 checks at tt, 30 elsewhere | none | 0 | 0 | 0 | model | runs/36 |
+| Phase margin, full mode, no load | 0 and 100 pF (design review) | at least 45 deg | 60.1 deg | 61.2 deg | 55.2 deg | extracted | runs/36 |
+| Phase margin, eco mode, 1 mA | 0 and 100 pF (design review) | at least 45 deg | 49.7 deg | 50.6 deg | 47.9 deg | extracted | runs/36 |
 | Phase margin under mismatch | 1 mA, both modes, 10 samples, ff_hot only (design review) | at least 45 deg | | | **4 of 20 runs give a figure**, 47.4 to 49.9 deg | extracted | runs/26, runs/33 |
-| Thin-oxide device voltage | VIN ramp, EN toggling, start-up | at most 1.95 V | 1.548 V | 1.675 V | 1.453 V | extracted | runs/33 |
+| Thin-oxide device voltage | VIN ramp, EN toggling, start-up | at most 1.95 V | 1.548 V | 1.675 V | 1.453 V | extracted | runs/36 |
 
 Figures in bold miss their limit. The two output rows under mismatch and the margin under mismatch
 have three recorded attempts each and stand open (see Limits of this version). In the whole run of
-`runs/33` the mismatch rows print no statistic, because two ss_cold samples regulate more than 10 %
+`runs/36` the mismatch rows print no statistic, because two ss_cold samples regulate more than 10 %
 high in eco mode at no load and give no figure; the statistics above are over the other samples,
 from the run of `runs/26` on the same circuit.
 
@@ -106,7 +106,7 @@ from the run of `runs/26` on the same circuit.
 | Ground current | eco mode, no load / 1 mA | 11.8 / 113.6 uA | 8.5 / 117.6 uA | 15.7 / 113.6 uA | extracted | runs/30 |
 | Overshoot on load release | 15 to 1 mA in 1 us, worst of 0 and 100 pF | 80.9 mV | 78.1 mV | 81.2 mV | extracted | runs/26 |
 | Start-up time, EN to within 1 % | no load, both modes, 0 and 100 pF | 28.0 to 30.2 us | 33.8 to 37.5 us | 22.1 to 23.3 us | extracted | runs/26 |
-| Soft-start time constant | reference divider and Css | 6.05 us | 7.40 us | 4.78 us | extracted (block) | runs/33 |
+| Soft-start time constant | reference divider and Css | 6.05 us | 7.40 us | 4.78 us | extracted (block) | runs/36 |
 | Output noise, estimate from .noise | 8 mA, full mode, 100 Hz to 100 kHz | 239 uVrms | 233 uVrms | 242 uVrms | extracted | runs/30 |
 | Output noise, estimate from .noise | no load, eco mode, 10 Hz to 1 MHz | 686 uVrms | 635 uVrms | 738 uVrms | extracted | runs/30 |
 | Noise density, estimate from .noise | 8 mA, full mode, at 1 kHz / 100 kHz | 2.41 / 0.435 uV/rtHz | 2.37 / 0.418 uV/rtHz | 2.43 / 0.443 uV/rtHz | extracted | runs/30 |
@@ -120,11 +120,11 @@ from the run of `runs/26` on the same circuit.
 | Unity-gain frequency and margin | full mode, 15 mA, 0 / 100 pF | 30.3 MHz, 48.2 deg / 17.1 MHz, 57.3 deg | | | extracted | runs/29 |
 | Unity-gain frequency and margin | eco mode, no load, 0 / 100 pF | 150 kHz, 65.0 deg / 79 kHz, 56.3 deg | | | extracted | runs/29 |
 | Unity-gain frequency and margin | eco mode, 1 mA, 0 / 100 pF | 11.1 MHz, 49.7 deg / 5.9 MHz, 59.8 deg | | | extracted | runs/29 |
-| Undershoot | 1 to 15 mA in 1 us, 0 / 100 pF | 65.4 / 72.9 mV | 61.4 / 66.6 mV | 66.7 / 75.5 mV | model | runs/33 |
-| Undershoot, beside the model's | same step, 0 / 100 pF | 71.0 / 74.4 mV | 63.7 / 68.6 mV | 73.8 / 74.9 mV | extracted | runs/33 |
+| Undershoot | 1 to 15 mA in 1 us, 0 / 100 pF | 65.4 / 72.9 mV | 61.4 / 66.6 mV | 66.7 / 75.5 mV | model | runs/36 |
+| Undershoot, beside the model's | same step, 0 / 100 pF | 71.0 / 74.4 mV | 63.7 / 68.6 mV | 73.8 / 74.9 mV | extracted | runs/36 |
 | Undershoot, larger steps | 1 to 15 mA in 100 ns / 0 to 15 mA in 1 us, no external C | 330 / 351 mV | | | model | runs/35 |
-| PSRR at 100 kHz | 8 mA, full mode | 38.7 dB | 36.2 dB | 40.3 dB | model | runs/33 |
-| Quiescent current, full / eco mode | no load | 86.1 / 11.79 uA | 60.1 / 8.50 uA | 114.6 / 15.76 uA | model | runs/33 |
+| PSRR at 100 kHz | 8 mA, full mode | 38.7 dB | 36.2 dB | 40.3 dB | model | runs/36 |
+| Quiescent current, full / eco mode | no load | 86.1 / 11.79 uA | 60.1 / 8.50 uA | 114.6 / 15.76 uA | model | runs/36 |
 | Area of the drawn core | bounding box, 107.8 x 249.8 um | 0.027 mm2 | | | layout | runs/26 |
 | Area of the macro | estimate, see below | about 0.14 mm2 | | | estimate | |
 
@@ -169,7 +169,7 @@ pass current follows through the gate lag and a short delay into the output capa
 At DC the output is (VREFD + offset + (b_int / a_int) (VIN - VIN0)) / k, so the divider ratios set
 its level and b_int / a_int its line regulation. VREFD follows 0.48 VREF through the soft-start time
 constant. The model is enabled while EN is above VIN/2 and VIN is above the level at which the bias
-core starts in its block testbench (about 1.27 V at tt). With EN low the pass device is off, the
+core starts in its block testbench (about 1.27 V at tt, `runs/36`). With EN low the pass device is off, the
 minimum-load sink G_floor is off with the bias, and only the feedback divider discharges the output.
 
 The gains, the gate pole, the delay, the input offset and the amplifier's own current are fitted at
