@@ -5,7 +5,7 @@ It runs from a 2.2 to 2.7 V microbattery and supplies up to 15 mA to the LNA and
 in-stem crop sensor chip. A PMOS pass device is driven by a two-stage error amplifier, whose loop is
 compensated by a capacitor from the output into the folding node of the first stage. The 100 pF
 output capacitor sits inside the macro. MODE selects full mode (0 to 15 mA) or eco mode (0 to 1 mA at
-a tenth of the quiescent current), and EN turns the whole macro off.
+about a seventh of the quiescent current), and EN turns the whole macro off.
 
 The output is set by the 1.25 V reference from the chip and two resistor dividers of one unit
 resistor: VOUT = 1.25 V x 0.48 / 0.5 = 1.200 V. The ratio tracks over process and temperature, and
@@ -45,12 +45,13 @@ at 100 pF or less, since the loop was designed and checked with 0 and 100 pF at 
 capacitance lowers the loop's crossover at light load and was not simulated.
 
 Change MODE only while the load is at 1 mA or less, since eco mode regulates up to 1 mA. At 1 mA a
-change either way moves the output by at most 17.4 mV (`runs/36`). EN high
-starts the bias, and the reference ramps through the soft-start capacitor with a time constant of
-4.8 to 7.4 us, so the output reaches 1 % of its final value 22 to 38 us after EN (`runs/26`).
+change either way moves the output by at most 17.4 mV (`runs/36`). EN high starts the bias, and the
+reference ramps through the soft-start capacitor with a time constant of 4.8 to 7.4 us
+(`runs/36`), so the output reaches 1 % of its final value 22 to 38 us after EN (`runs/26`).
 
 The output noise is high for an RF rail (about 0.24 mVrms from 100 Hz to 100 kHz at 8 mA, an
-estimate from `.noise` in `runs/30`), because stage 1 runs on about 1 uA. A noise-sensitive LNA should add its own filtering.
+estimate from `.noise` in `runs/30`), because stage 1 runs on about 1 uA. A noise-sensitive LNA
+should add its own filtering.
 
 ## Electrical characteristics
 
