@@ -7,7 +7,7 @@ import re
 import sys
 
 from measure import (AC_BAND, BadData, NoFigure, check_operating_point, column, instance, interpolate, is_number,
-                     read_operating_point, read_table, scale, spice_cards)
+                     read_operating_point, read_table, run_post, scale, spice_cards)
 
 DROPOUT_LOAD = 15e-3
 DROPOUT_FALL = 0.02
@@ -328,29 +328,7 @@ BENCHES = {
 
 
 def main(arguments):
-    if len(arguments) not in (2, 3) or arguments[1] not in BENCHES:
-        print(f"usage: characterise.py {{{','.join(BENCHES)}}} [RUN_FOLDER]", file=sys.stderr)
-        return 2
-    bench = arguments[1]
-    folder = arguments[2] if len(arguments) == 3 else os.environ.get("SIGNOFF_DIR", "")
-    if not folder:
-        print("characterise.py: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-
-    try:
-        figures, notes = BENCHES[bench](folder)
-    except BadData as problem:
-        print(f"characterise.py {bench}: {problem}", file=sys.stderr)
-        return 2
-    except NoFigure as refusal:
-        print(f"{bench}: no figure, {refusal}")
-        return 0
-
-    for note in notes:
-        print(f"{bench}: {note}")
-    for label, value in figures:
-        print(f"{label} = {value:.6g}")
-    return 0
+    return run_post("characterise.py", BENCHES, arguments)
 
 
 if __name__ == "__main__":

@@ -598,19 +598,24 @@ BENCHES = {
 
 
 def main(arguments):
-    if len(arguments) not in (2, 3) or arguments[1] not in BENCHES:
-        print(f"usage: measure.py {{{','.join(BENCHES)}}} [RUN_FOLDER]", file=sys.stderr)
+    return run_post("measure.py", BENCHES, arguments)
+
+
+def run_post(script, benches, arguments):
+    """A bench's post script: the figures of one run folder, printed as 'name = number'."""
+    if len(arguments) not in (2, 3) or arguments[1] not in benches:
+        print(f"usage: {script} {{{','.join(benches)}}} [RUN_FOLDER]", file=sys.stderr)
         return 2
     bench = arguments[1]
     folder = arguments[2] if len(arguments) == 3 else os.environ.get("SIGNOFF_DIR", "")
     if not folder:
-        print("measure.py: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+        print(f"{script}: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
 
     try:
-        figures, notes = BENCHES[bench](folder)
+        figures, notes = benches[bench](folder)
     except BadData as problem:
-        print(f"measure.py {bench}: {problem}", file=sys.stderr)
+        print(f"{script} {bench}: {problem}", file=sys.stderr)
         return 2
     except NoFigure as refusal:
         # A refused operating point is the circuit's failure, not the script's, so the run is kept

@@ -111,15 +111,20 @@ def transistor_steps(folder, header, netlist):
 
 # Model
 
+def verilate(top, sources, objects, log_path):
+    """A testbench around the model, built by Verilator into objects; returns the program."""
+    command = ["verilator", "--binary", "--timing", "-Wall", "-j", "1", "-CFLAGS", "-O2", "--Mdir", objects,
+               "--top-module", top, "-o", top, *sources]
+    with open(log_path, "w") as log:
+        done = subprocess.run(command, cwd=os.path.dirname(log_path), stdout=log, stderr=subprocess.STDOUT)
+    program = os.path.join(objects, top)
+    if done.returncode != 0 or not os.path.isfile(program):
+        raise CommandFailed(f"Verilator failed to build {top}; see {log_path}")
+    return program
+
+
 def build_model(folder):
-    objects = os.path.join(folder, "model_build")
-    command = ["verilator", "--binary", "--timing", "-Wall", "-j", "1", "-CFLAGS", "-O2", "--Mdir", objects, "--top-module", "noureg_bench",
-               "-o", "noureg_bench", *MODEL_SOURCES]
-    with open(os.path.join(folder, "model_build.log"), "w") as log:
-        done = subprocess.run(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    if done.returncode != 0:
-        raise CommandFailed(f"Verilator failed to build the model; see {os.path.join(folder, 'model_build.log')}")
-    return os.path.join(objects, "noureg_bench")
+    return verilate("noureg_bench", MODEL_SOURCES, os.path.join(folder, "model_build"), os.path.join(folder, "model_build.log"))
 
 
 def run_model(program, parameters, limits, folder):

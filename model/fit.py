@@ -1,4 +1,3 @@
-#!/usr/bin/env python3
 """Noureg model parameters from the block benches of one corner."""
 
 import cmath
@@ -370,25 +369,3 @@ def fit_corner(runs, supply_voltage):
 
 def point_folder(mode, load):
     return f"erramp_ol_{mode}_{load * 1e6:g}u"
-
-
-def main(arguments):
-    if len(arguments) != 7:
-        print("usage: fit.py RUNS CORNER VDD LIMITS_TOML PARAMETERS LIMITS", file=sys.stderr)
-        return 2
-    runs, corner, supply, limits_path, parameters, limits_out = arguments[1:]
-    try:
-        blocks, points = fit_corner(runs, float(supply))
-        write_parameters(parameters, corner, blocks, points)
-        write_limits(limits_out, limits_path, corner)
-    except (BadData, FitFailed, ValueError) as error:
-        print(f"fit.py: {error}", file=sys.stderr)
-        return 1
-    for mode, found in points.items():
-        for point in found:
-            print(f"fit {mode} {point['load_current'] * 1e3:g} mA: rms log error {point['fit_rms']:.3f}", file=sys.stderr)
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main(sys.argv))

@@ -44,27 +44,7 @@ module noureg_bench;
                              "limit_startup_settle", "limit_startup_overshoot", "limit_mode_glitch"};
 
   task automatic read_limits(string path);
-    int    file;
-    int    count;
-    string line;
-    string name;
-    string text;
-    /* verilator lint_off UNUSEDSIGNAL */
-    string extra;  // a third word makes the count 3
-    /* verilator lint_on UNUSEDSIGNAL */
-    real   value;
-    file = $fopen(path, "r");
-    if (file == 0) $fatal(1, "noureg_bench: can't open the limits file %s", path);
-    while ($fgets(line, file) != 0) begin
-      if (line.len() < 2 || line[0] == "#") continue;
-      // $sscanf gives -1 here where the line ends early, so a third word is looked for apart.
-      count = $sscanf(line, "%s %s", name, text);
-      if (count == 2 && $sscanf(line, "%s %s %s", name, text, extra) == 3) count = 3;
-      if (count != 2 || !model.is_number(text)) $fatal(1, "noureg_bench: %s: expected a name and a number: %s", path, line);
-      void'($sscanf(text, "%f", value));
-      limit[name] = value;
-    end
-    $fclose(file);
+    model.read_numbers(path, "noureg_bench", limit);
     foreach (limit_names[index])
       if (!limit.exists(limit_names[index])) $fatal(1, "noureg_bench: %s lacks %s", path, limit_names[index]);
   endtask

@@ -131,7 +131,9 @@ module noureg_model #(
     return 1;
   endfunction
 
-  task automatic read_parameters(string path);
+  // "name number" lines, with blank lines and # comments between them. The testbenches read their
+  // limits with it too, so reader names the caller in the messages.
+  task automatic read_numbers(string path, string reader, output real values [string]);
     int    file;
     int    line_number = 0;
     int    count;
@@ -142,10 +144,9 @@ module noureg_model #(
     string extra;  // a third word makes the count 3
     /* verilator lint_on UNUSEDSIGNAL */
     real   value;
-    bit    seen [string];
 
     file = $fopen(path, "r");
-    if (file == 0) $fatal(1, "noureg_model: can't open the parameter file %s", path);
+    if (file == 0) $fatal(1, "%s: can't open %s", reader, path);
     while ($fgets(line, file) != 0) begin
       line_number++;
       if (blank_or_comment(line)) continue;
@@ -153,26 +154,34 @@ module noureg_model #(
       count = $sscanf(line, "%s %s", name, text);
       if (count == 2 && $sscanf(line, "%s %s %s", name, text, extra) == 3) count = 3;
       if (count != 2 || !is_number(text))
-        $fatal(1, "noureg_model: %s, line %0d: expected a name and a number: %s", path, line_number, line);
+        $fatal(1, "%s: %s, line %0d: expected a name and a number: %s", reader, path, line_number, line);
       void'($sscanf(text, "%f", value));
-      if (seen.exists(name)) $fatal(1, "noureg_model: %s, line %0d: %s is given twice", path, line_number, name);
-      seen[name] = 1;
-      if (!store(name, value)) $fatal(1, "noureg_model: %s, line %0d: no parameter is named %s", path, line_number, name);
+      if (values.exists(name)) $fatal(1, "%s: %s, line %0d: %s is given twice", reader, path, line_number, name);
+      values[name] = value;
     end
     $fclose(file);
-    if (line_number == 0) $fatal(1, "noureg_model: the parameter file %s is empty", path);
+    if (line_number == 0) $fatal(1, "%s: %s is empty", reader, path);
+  endtask
+
+  task automatic read_parameters(string path);
+    real   values [string];
+    string name;
+
+    read_numbers(path, "noureg_model", values);
+    foreach (values[given])
+      if (!store(given, values[given])) $fatal(1, "noureg_model: %s: no parameter is named %s", path, given);
 
     foreach (corner_names[index])
-      if (!seen.exists(corner_names[index])) $fatal(1, "noureg_model: %s lacks %s", path, corner_names[index]);
+      if (!values.exists(corner_names[index])) $fatal(1, "noureg_model: %s lacks %s", path, corner_names[index]);
     for (int index = 0; index < MODES; index++) begin
       name = {mode_name(index), "_points"};
-      if (!seen.exists(name)) $fatal(1, "noureg_model: %s lacks %s", path, name);
+      if (!values.exists(name)) $fatal(1, "noureg_model: %s lacks %s", path, name);
       if (points[index] < 2 || points[index] > MOST_POINTS)
         $fatal(1, "noureg_model: %s gives %0d, and the model takes 2 to %0d", name, points[index], MOST_POINTS);
       for (int point = 0; point < points[index]; point++)
         for (int field = 0; field < FIELDS; field++) begin
           name = $sformatf("%s_%0d_%s", mode_name(index), point, field_name(field));
-          if (!seen.exists(name)) $fatal(1, "noureg_model: %s lacks %s", path, name);
+          if (!values.exists(name)) $fatal(1, "noureg_model: %s lacks %s", path, name);
         end
     end
     check_parameters();

@@ -19,6 +19,10 @@ import time
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
+sys.path.insert(0, HERE)
+
+import command  # noqa: E402
+
 CONFIG = os.path.join(ROOT, "signoff", "noureg.toml")
 MODEL_RUNS = os.path.join(ROOT, "build", "signoff", "records")
 SOURCES = [os.path.join(HERE, "noureg_model.sv"), os.path.join(HERE, "noureg_records.sv")]
@@ -300,16 +304,10 @@ def model_parameters(corner, log_path):
 
 
 def build(folder):
-    objects = os.path.join(folder, "bench_build")
-    command = ["verilator", "--binary", "--timing", "-Wall", "-j", "1", "-CFLAGS", "-O2", "--Mdir", objects,
-               "--top-module", "noureg_records", "-o", "noureg_records", *SOURCES]
-    log_path = os.path.join(folder, "build.log")
-    with open(log_path, "w") as log:
-        done = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
-    program = os.path.join(objects, "noureg_records")
-    if done.returncode != 0 or not os.path.isfile(program):
-        raise RunFailed(f"Verilator failed to build the records bench; see {log_path}")
-    return program
+    try:
+        return command.verilate("noureg_records", SOURCES, os.path.join(folder, "bench_build"), os.path.join(folder, "build.log"))
+    except command.CommandFailed as error:
+        raise RunFailed(str(error)) from None
 
 
 def run_record(program, parameters, folder, record):
