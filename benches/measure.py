@@ -489,13 +489,8 @@ def measure_step(folder):
     return [("undershoot_mv", undershoot * 1e3), ("overshoot_mv", overshoot * 1e3)], []
 
 
-def measure_startup(folder):
-    name = "startup.dat"
-    table = read_table(folder, name)
-    times = scale(table, "time", name)
-    enable, vout, ibias = (column(table, label, name) for label in ("v(en)", "v(vout)", "ibias"))
-    (rise,) = expect_edges(edges(times, enable, "v(en)", 1.0), [1], "EN")
-
+def judge_start(times, vout, ibias, rise):
+    """Settling error, overshoot, settling time and bias current of a start from the EN edge at rise."""
     start, stop = rise + SETTLE_START, rise + SETTLE_STOP
     spell = window(times, vout, start, stop)[1]
     settle_error = max(abs(value - NOMINAL_VOUT) for value in spell) / NOMINAL_VOUT
@@ -518,6 +513,27 @@ def measure_startup(folder):
             notes.append(f"{label} not printed: the output settles at {settled:.4g} V, so there is no level to {what}")
     figures.append(("ibias_ua", abs(interpolate(times, ibias, stop)) * 1e6))
     return figures, notes
+
+
+def read_enable_run(folder, name):
+    table = read_table(folder, name)
+    times = scale(table, "time", name)
+    enable, vout, ibias = (column(table, label, name) for label in ("v(en)", "v(vout)", "ibias"))
+    return times, enable, vout, ibias
+
+
+def measure_startup(folder):
+    times, enable, vout, ibias = read_enable_run(folder, "startup.dat")
+    (rise,) = expect_edges(edges(times, enable, "v(en)", 1.0), [1], "EN")
+    return judge_start(times, vout, ibias, rise)
+
+
+def measure_restart(folder):
+    """A start from EN with the output still up: the first start must have settled before EN falls."""
+    times, enable, vout, ibias = read_enable_run(folder, "restart.dat")
+    _, fall, rise = expect_edges(edges(times, enable, "v(en)", 1.0), [1, -1, 1], "EN")
+    check_quiet_spell(times, vout, ibias, fall - QUIET_LEAD - QUIET_SPAN, fall - QUIET_LEAD)
+    return judge_start(times, vout, ibias, rise)
 
 
 def measure_modestep(folder):
@@ -592,6 +608,7 @@ BENCHES = {
     "step": measure_step,
     "psrr": measure_psrr,
     "startup": measure_startup,
+    "restart": measure_restart,
     "modestep": measure_modestep,
     "oxide": measure_oxide,
 }

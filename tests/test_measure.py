@@ -325,6 +325,44 @@ class StartUp(BenchCase):
         self.assertIn("no level to settle to", out)
 
 
+class Restart(BenchCase):
+
+    def test_known_restart(self):
+        # EN's second middle is at 90.315 us, so the window runs from 240.315 to 290.315 us and holds
+        # the 9 mV bump, which raises its mean by 0.36 mV. The first start's 1.25 V peak comes before
+        # the restart and does not count; the restart's 1.23 V peak does. The output settles for good
+        # where it falls through 1 % over its final level, between 100 and 130 us.
+        settled = 1.206 + 0.5 * 4e-6 * 0.009 / 50e-6
+        self.assertFigures("restart", "restart_known", {
+            "settle_err_pct": (1.25, 1e-4), "overshoot_pct": ((1.23 - settled) / settled * 100, 1e-4),
+            "ibias_ua": (0.8, 1e-6), "settle_time_us": (100 + 30 * (1.23 - settled * 1.01) / (1.23 - 1.206) - 90.315, 1e-3)})
+
+    def test_peak_before_bump(self):
+        self.assertFigures("restart", "restart_peak_then_bump", {"overshoot_pct": (5.0, 1e-4)})
+
+    def test_bump_before_peak(self):
+        self.assertFigures("restart", "restart_bump_then_peak", {"overshoot_pct": (5.0, 1e-4)})
+
+    def test_first_start_off(self):
+        self.assertRefused("restart", "restart_first_start_off", "more than 10% off")
+
+    def test_en_rising_once(self):
+        self.assertFails("restart", "restart_en_once", "EN should rise then fall then rise")
+
+    def test_run_too_short(self):
+        self.assertFails("restart", "restart_run_too_short", "not inside the run")
+
+    def test_missing_bias_column(self):
+        self.assertFails("restart", "restart_no_bias_column", "no vector ibias")
+
+    def test_dead_after_restart_fails_its_rows(self):
+        code, figures, out, err = run("restart", "restart_dead_after")
+        self.assertEqual(code, 0, err)
+        self.assertGreater(figures["settle_err_pct"], 99)
+        self.assertNotIn("overshoot_pct", figures)
+        self.assertIn("no level to overshoot", out)
+
+
 class ModeStep(BenchCase):
 
     def test_down_edge_worse(self):

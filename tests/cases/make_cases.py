@@ -332,6 +332,38 @@ def make_startup():
                                                   *triangle(67.5 * US, 220 * US, 1.2, 0.020)])
 
 
+# restart: EN low for a short time with the output still up
+
+def restart_case(case, after, before=None, stop=295 * US, enable=None, dead_after=False, drop=None):
+    """after: the corners of VOUT from the second EN rise at 90.31 us on. The first start peaks at
+    1.25 V, above every restart peak below, so a measurement that looks before the restart takes it in."""
+    fresh(case)
+    vdd = 2.5
+    if enable is None:
+        enable = [(0, 0), *edge(10 * US, 0, vdd, 10e-9), *edge(90 * US, vdd, 0, 10e-9), *edge(90.31 * US, 0, vdd, 10e-9), (stop, vdd)]
+    first = before or [(0, 0), (10.5 * US, 0), (30 * US, 1.25), (60 * US, 1.2), (90.05 * US, 1.2)]
+    if dead_after:
+        after = [(91 * US, 0.9), (100 * US, 0.0)]
+    vout = [*first, (90.2 * US, 1.1), (90.31 * US, 1.05), *after, (stop, after[-1][1])]
+    ibias = [(0, 0), *edge(10.5 * US, 0, 0.8e-6), (stop, 0.8e-6)]
+    waveforms = [("v(en)", enable), ("v(vout)", vout), ("ibias", ibias)]
+    transient(case, "restart.dat", stop, 0.5 * US, [w for w in waveforms if w[0] != drop])
+
+
+def make_restart():
+    # a 1.23 V peak at 100 us, back to 1.206 V at 130 us, and a 9 mV bump inside the settling window
+    restart_case("restart_known", [(92 * US, 1.1), (100 * US, 1.23), (130 * US, 1.206), (250 * US, 1.206), (252 * US, 1.215),
+                                   (254 * US, 1.206)])
+    restart_case("restart_peak_then_bump", [(100 * US, 1.26), (120 * US, 1.2), (140 * US, 1.24), (160 * US, 1.2)])
+    restart_case("restart_bump_then_peak", [(100 * US, 1.24), (120 * US, 1.2), (140 * US, 1.26), (160 * US, 1.2)])
+    restart_case("restart_first_start_off", [(100 * US, 1.2)],
+                 before=[(0, 0), (10.5 * US, 0), (30 * US, 0.5), (90.05 * US, 0.5)])
+    restart_case("restart_en_once", [(100 * US, 1.2)], enable=[(0, 0), *edge(10 * US, 0, 2.5, 10e-9), (295 * US, 2.5)])
+    restart_case("restart_run_too_short", [(100 * US, 1.2)], stop=280 * US)
+    restart_case("restart_dead_after", [], dead_after=True)
+    restart_case("restart_no_bias_column", [(100 * US, 1.2)], drop="ibias")
+
+
 # MODE change
 
 def modestep_case(case, up, down, swapped=False, dead=False):
@@ -448,5 +480,6 @@ if __name__ == "__main__":
     make_psrr()
     make_step()
     make_startup()
+    make_restart()
     make_modestep()
     make_oxide()
