@@ -40,12 +40,23 @@ XNFLF VBP VBS FLF VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 ad=0.145 as=0.145 p
 XNFLS FLF MODES VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ full floor switch
 
 * start-up boost
-* While VOUT is below about 1 V, BOOST holds the full floor on in eco mode too, because at ss and
-* -40 C the eco floor alone takes about 90 us to lift N1 to where stage 2 conducts.
+* BOOST holds the full floor and a boost leg on, in eco mode too, while VOUT is below about 1 V and
+* until TIMER passes a threshold (about 15 us after EN at tt). On the eco floor alone N1 takes about
+* 90 us to reach stage 2's threshold at ss and -40 C, and after a short EN low the loop takes over
+* from the restarted soft start with N1 at VSS and overshoots. The timer must run out before the
+* ramp does, or the boost's release steps the output.
 XPDET BOOST VBPC VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak pull-up, about 40 nA
-XNDET BOOST VOUT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ VOUT sense, trips near one threshold
+XNDET BOOST VOUT BD VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ VOUT sense, trips near one threshold
+XNDETT BD TIMER VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XNDET
 XNDETE BOOST ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ boost off with EN low
 XNFLB FLF BOOST VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boost switch beside XNFLS
+XNFLBL VBP VBS FLB VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost leg, about 0.14 uA
+XNFLBS FLB BOOST VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ boost leg switch
+
+* soft-start timer
+XPTIM TIMER VBPC VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as XPDET, off once TIMER reaches VIN
+XCTIM TIMER VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ about 1.8 pF
+XNTIM TIMER ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ timer reset with EN low
 
 * sink and cascode bias legs
 XPSB VBN VBP VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 unit to VBN
@@ -69,6 +80,7 @@ XNDBS VBS ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.12
 XPDBP VBP ENI VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ off with EN low, minimum size
 XNDBN VBN ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ off with EN low, minimum size
 XNDCN VCN ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ off with EN low, minimum size
+XNDBL VBL ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ full sink off with EN low, so the output stays up and drags nothing through Cc
 XPDCP VCP ENI VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ off with EN low, minimum size
 
 * soft-start discharge

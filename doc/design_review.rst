@@ -4,7 +4,7 @@ Design review
 The plan was read against the specification before any circuit was drawn. The reviewers had no part
 in the plan and worked concrete cases through it by hand, reporting only faults they could show. The
 plan was fixed before design started. A second reading of the fixed plan added three cases (R1 to R3), and one more
-(D1) turned up while the benches were run.
+(D1) turned up while the benches were run, and another (D2) in use.
 Each case that held is kept here with its severity, what was built, and the testbench, row or test
 that covers it now. Each figure names the run that made it (see ``runs/``) and says whether it comes
 from the schematic or from the extracted core. In the runs on the extracted core, the pass device,
@@ -133,6 +133,12 @@ the dividers and the output capacitor are still schematics.
      - The loop testbench feeds VIN with no source resistance. The 1 Ohm source stays in every
        transient testbench, and the ``loopsign`` kick through 1 Ohm dies out in both modes.
      - ``loop``; ``step``, ``startup``, ``modestep``, ``loopsign``
+   * - D2
+     - EN low 0.1 to 1 us, output up: restart to 1.71 V at ff_hot, full mode.
+     - breaks startup_overshoot
+     - Full sink off with EN low; a timer holds the boost through the soft start. Worst 0.77 %
+       (``runs/48``).
+     - ``restart_overshoot``, ``restart_settle``
 
 Review of the first cut
 -----------------------
@@ -188,8 +194,8 @@ mismatch and the eco margin at ff_hot. Its review gave eight cases.
      - In eco mode at ss_cold the output reached regulation about 100 us after EN.
      - risks startup_settle
      - A start-up boost in ``noureg_bias`` (XPDET, XNDET, XNDETE, XNFLB) raises the stage 1 floor
-       while VOUT is low and stops by itself once VOUT is up (schematic, ``runs/19``: 103 to 38 us at
-       ss_cold). ``startup`` prints ``settle_time_us``, the time from EN to the output's last entry
+       while VOUT is low (schematic, ``runs/19``: 103 to 38 us at ss_cold), and since case D2 also
+       for the soft start after each EN rise. ``startup`` prints ``settle_time_us``, the time from EN to the output's last entry
        into 1 % of its final value: 22.1 to 37.5 us over the corners on the extracted core
        (``runs/26``), against the 50 us target.
      - ``startup`` at every corner and at the crossings; tests ``test_settle_time_of_a_first_order_rise``, ``test_settle_time_takes_the_last_entry``

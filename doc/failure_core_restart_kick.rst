@@ -17,5 +17,6 @@ Fix
 ---
 
 XCNK returns to VIN, and the start-up boost in the bias (XPDET, XNDET, XNFLB) does the work of the
-kick: it raises the stage 1 floor only while VOUT is still low, so it stops by itself on a
-restart. The highest thin-oxide voltage is in ``runs/26``.
+kick: it raises the stage 1 floor, which moves N1 only through the loop, not at the EN edge. The
+boost runs while VOUT is low and, since the fix described in "Restart overshoot with the output
+still up", for the soft start after each EN rise. The highest thin-oxide voltage is in ``runs/26``.

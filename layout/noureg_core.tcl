@@ -70,9 +70,15 @@ set devices {
     XPDCP     pfet_g5v0d10v5    0.42 0.5   1  1  VCP    ENI    VIN
     XNSS      nfet_g5v0d10v5    1    0.5   1  1  VREFD  ENB    VSS
     XPDET     pfet_g5v0d10v5    0.42 8     1  1  BOOST  VBPC   VIN
-    XNDET     nfet_g5v0d10v5    2    1     1  1  BOOST  VOUT   VSS
+    XNDET     nfet_g5v0d10v5    2    1     1  1  BOOST  VOUT   BD
+    XNDETT    nfet_g5v0d10v5    2    1     1  1  BD     TIMER  VSS
     XNDETE    nfet_g5v0d10v5    0.42 0.5   1  1  BOOST  ENB    VSS
     XNFLB     nfet_g5v0d10v5    4    0.5   1  1  FLF    BOOST  VSS
+    XNFLBL    nfet_g5v0d10v5    2    2     1  1  VBP    VBS    FLB
+    XNFLBS    nfet_g5v0d10v5    4    0.5   1  1  FLB    BOOST  VSS
+    XPTIM     pfet_g5v0d10v5    0.42 8     1  1  TIMER  VBPC   VIN
+    XNTIM     nfet_g5v0d10v5    0.42 0.5   1  1  TIMER  ENB    VSS
+    XNDBL     nfet_g5v0d10v5    0.42 0.5   1  1  VBL    ENB    VSS
 }
 
 # Poly resistors (width code, total length, segments in series, first and last end) and MIM
@@ -84,6 +90,7 @@ set capacitors {
     XCC   20    20    VOUT  F2
     XCN1  19    19    N1    VSS
     XCNK  11    11    N1    VIN
+    XCTIM 30    30    TIMER VSS
 }
 
 # Floorplan: rows from the bottom, each a list of groups. A group is its well or substrate net
@@ -97,11 +104,11 @@ set rows {
     {{TAIL d XPIN1 XPIN2 XPIN2 XPIN1 d} {VIN XPTAIL XPDIODE XPGATEUP XPMIRUP}}
     {{- XCNK XCN1} {VIN d XPCAS1 XPCAS2 XPCAS2 XPCAS1 d} {VIN d XPMIR1 XPMIR2 XPMIR2 XPMIR1 d}}
     {{VSS XRB}}
-    {{VSS d XNB1 XNB1 XMREF XNB1 XNB1 d} {VSS XNBL XNSU2 XNRLIM XNRLIM2}}
+    {{VSS d XNB1 XNB1 XMREF XNB1 XNB1 d} {VSS XNBL XNSU2 XNRLIM XNRLIM2 XNDBL XNDETT XNTIM XNFLBL XNFLBS} {- XCTIM}}
     {{VSS XNSU1 XNSU3 XNEN1 XNEN2 XNMD1 XNMD2 XNFLE}
      {VSS XNFLF XNFLS XNFLB XNDET XNDETE XNCB XNPB XNDBS XNDBN XNDCN XNSS}}
     {{VIN d XPB1 XPB2 XPB2 XPB1 d} {VIN XPBL XPBLS XPCF XPPB XPREF XPSB XPCB}}
-    {{VIN XPSU1 XPSU2 XPSU3 XPEN1 XPEN2} {VIN XPMD1 XPMD2 XPDBC XPDBP XPDCP XPDET}}
+    {{VIN XPSU1 XPSU2 XPSU3 XPEN1 XPEN2} {VIN XPMD1 XPMD2 XPDBC XPDBP XPDCP XPDET XPTIM}}
 }
 
 # rails drawn wider, and the ports in order

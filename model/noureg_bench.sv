@@ -159,17 +159,11 @@ module noureg_bench;
 
   // Steps
 
-  task automatic startup(bit full, real capacitance);
+  // From an EN rise: the peak over 200 us against the mean of the last 50 us, and the largest
+  // deviation from nominal in those 50 us
+  task automatic judge_start(string row, string name);
     real peak;
     real settle_error;
-    string name = {mode_name(full), "_cext_", capacitor_name(capacitance)};
-    vin = supply_voltage;
-    en = 0.0;
-    mode = full ? vin : 0.0;
-    load_current = 0.0;
-    load_capacitance = capacitance;
-    wait_for(10e-6);
-    en = vin;
     watch();
     wait_for(150e-6);
     stop_watching();
@@ -180,14 +174,35 @@ module noureg_bench;
     settle_error = (highest - limit["nominal_output"] > limit["nominal_output"] - lowest ? highest - limit["nominal_output"]
                     : limit["nominal_output"] - lowest) / limit["nominal_output"];
     peak = peak > highest ? peak : highest;
-    check_at_most({"startup_settle_", name}, 100.0 * settle_error, limit["limit_startup_settle"]);
-    check_at_most({"startup_overshoot_", name}, 100.0 * (peak - total / samples) / (total / samples),
+    check_at_most({row, "_settle_", name}, 100.0 * settle_error, limit["limit_startup_settle"]);
+    check_at_most({row, "_overshoot_", name}, 100.0 * (peak - total / samples) / (total / samples),
                   limit["limit_startup_overshoot"]);
+  endtask
+
+  task automatic startup(bit full, real capacitance);
+    string name = {mode_name(full), "_cext_", capacitor_name(capacitance)};
+    vin = supply_voltage;
+    en = 0.0;
+    mode = full ? vin : 0.0;
+    load_current = 0.0;
+    load_capacitance = capacitance;
+    wait_for(10e-6);
+    en = vin;
+    judge_start("startup", name);
     if (capacitance == 0.0) begin
       $display("model_iq_%s_ua = %.6g", mode_name(full), supply_current * 1e6);
       if (limit.exists({"limit_iq_", mode_name(full)}))
         check_at_most({"iq_", mode_name(full)}, supply_current, limit[{"limit_iq_", mode_name(full)}]);
     end
+  endtask
+
+  // EN low for 0.3 us with the output settled at no load, then high again
+  task automatic restart(bit full, real capacitance);
+    start(supply_voltage, full, 0.0, capacitance);
+    en = 0.0;
+    wait_for(0.3e-6);
+    en = vin;
+    judge_start("restart", {mode_name(full), "_cext_", capacitor_name(capacitance)});
   endtask
 
   // Line and load sweeps step from point to point and read VOUT once it has settled at each, as the
@@ -336,6 +351,8 @@ module noureg_bench;
     for (int full = 0; full < 2; full++) begin
       startup(full[0], 0.0);
       startup(full[0], EXTERNAL_CAPACITANCE);
+      restart(full[0], 0.0);
+      restart(full[0], EXTERNAL_CAPACITANCE);
     end
     for (int full = 0; full < 2; full++) begin
       line_sweep(full[0], 0.0);
