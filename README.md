@@ -40,8 +40,7 @@ run.
 
 ## Results
 
-Every figure below comes from the whole sign-off run of the last continuous integration, recorded in
-`runs/36-ci-run.txt` (the same figures as the run of `runs/33`), with the
+Every figure below comes from the whole sign-off run recorded in `runs/49-signoff-run.txt`, with the
 core (error amplifier and bias) simulated from its extracted layout and the pass device, the two
 dividers and the output capacitor from their schematics. The extraction carries wiring capacitance
 and no wiring resistance. signoff's table labels these rows "on the schematic", because four of the
@@ -57,52 +56,59 @@ The mismatch rows take 30 fixed-seed samples at each corner.
 | Output, highest over line, load and mode, typical | at most 1.236 V | 1.2013 V | | | met |
 | Output, lowest over line, load, mode and temperature | at least 1.164 V | 1.1875 V | 1.1835 V | 1.1890 V | met |
 | Output, highest over line, load, mode and temperature | at most 1.236 V | 1.2016 V | 1.2015 V | 1.2017 V | met |
-| Output with mismatch, mean less 3 sigma | at least 1.164 V | 1.1067 V | 1.0908 V (28 of 30 samples) | 1.1158 V | **missed** (`runs/26`) |
-| Output with mismatch, mean plus 3 sigma | at most 1.236 V | 1.3278 V | 1.3226 V (28 of 30 samples) | 1.3111 V | **missed** (`runs/26`) |
+| Output with mismatch, mean less 3 sigma | at least 1.164 V | 1.1206 V (29 of 30 samples) | 1.1152 V (27 of 30 samples) | 1.1249 V | **missed** |
+| Output with mismatch, mean plus 3 sigma | at most 1.236 V | 1.3203 V (29 of 30 samples) | 1.3007 V (27 of 30 samples) | 1.3174 V | **missed** |
 | Quiescent current, full mode | at most 110 uA | 86.1 uA | | | met |
 | Quiescent current, eco mode | at most 12 uA (stretch 8 uA) | 11.78 uA | | | met, stretch missed |
-| Phase margin, full mode, 0 to 15 mA | at least 45 deg | 48.2 deg | 48.8 deg | 49.1 deg | met |
-| Phase margin, eco mode, 0 to 1 mA | at least 45 deg | 49.4 deg | 49.4 deg | 47.1 deg | met |
-| Undershoot, 1 to 15 mA in 1 us | at most 80 mV | 74.4 mV | 68.6 mV | 74.9 mV | met |
-| PSRR at 100 kHz, 8 mA | at least 26 dB (stretch 34 dB) | 39.2 dB | 36.8 dB | 40.3 dB | met, stretch met |
-| Start-up, deviation 150 to 200 us after EN | at most 1 % | 0.084 % | 0.047 % | 0.140 % | met |
-| Start-up overshoot | at most 5 % | 0.00 % | 2.77 % | 0.00 % | met |
+| Phase margin, full mode, 0 to 15 mA | at least 45 deg | 48.5 deg | 49.1 deg | 49.3 deg | met |
+| Phase margin, eco mode, 0 to 1 mA | at least 45 deg | 49.4 deg | 49.5 deg | 47.1 deg | met |
+| Undershoot, 1 to 15 mA in 1 us | at most 80 mV | 74.6 mV | 68.8 mV | 75.1 mV | met |
+| PSRR at 100 kHz, 8 mA | at least 26 dB (stretch 34 dB) | 39.2 dB | 36.9 dB | 40.4 dB | met, stretch met |
+| Start-up, deviation 150 to 200 us after EN, no load | at most 1 % | 0.084 % | 0.047 % | 0.140 % | met |
+| Start-up overshoot | at most 5 % | 0.00 % | 0.31 % | 0.00 % | met |
 | Bias current 200 us after EN | at least 0.1 uA | 1.115 uA | 0.781 uA | 1.507 uA | met |
-| Output step on a MODE change at 1 mA | at most 60 mV | 14.2 mV | 10.2 mV | 17.4 mV | met |
+| Output step on a MODE change at 1 mA | at most 60 mV | 15.2 mV | 11.3 mV | 18.8 mV | met |
 | Model undershoot against the transistors (model) | within 20 % | 7.8 % | 3.5 % | 9.6 % | met |
 | Model self-checks failed (model) | none | 0 | 0 | 0 | met |
 
-The project's own configuration adds four rows, from the design review:
+The project's own configuration adds seven rows, four from the design review and three for a restart:
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Phase margin, full mode, no load | at least 45 deg | 60.1 deg | 61.2 deg | 55.2 deg | met |
-| Phase margin, eco mode, 1 mA | at least 45 deg | 49.7 deg | 50.6 deg | 47.9 deg | met |
-| Phase margin at 1 mA under mismatch, both modes, 10 samples | at least 45 deg | | | 4 of 20 runs give a figure (47.4 to 49.9 deg) | **missed** (`runs/26`) |
-| Highest voltage on or across a thin-oxide device | at most 1.95 V | 1.548 V | 1.675 V | 1.453 V | met |
+| Phase margin, full mode, no load | at least 45 deg | 60.0 deg | 61.1 deg | 55.1 deg | met |
+| Phase margin, eco mode, 1 mA | at least 45 deg | 49.8 deg | 50.8 deg | 48.0 deg | met |
+| Phase margin at 1 mA under mismatch, both modes, 10 samples | at least 45 deg | | | 2 of 20 runs give a figure (48.8 and 50.4 deg) | **missed** |
+| Restart overshoot, EN low 0.1 to 3 us with the output up, no load | at most 5 % | 0.00 % | 0.77 % | 0.00 % | met |
+| Restart, deviation 150 to 200 us after EN rises again | at most 1 % | 0.084 % | 0.047 % | 0.140 % | met |
+| Bias current 200 us after EN rises again | at least 0.1 uA | 1.115 uA | 0.781 uA | 1.507 uA | met |
+| Highest voltage on or across a thin-oxide device | at most 1.95 V | 1.548 V | 1.677 V | 1.453 V | met |
 
-In `runs/36` the two output rows under mismatch print no statistic, because two ss_cold samples give
-no figure (below), and the margin under mismatch again gives a figure in 4 of 20 runs. Their
-figures above are from `runs/26`, on the same circuit. Three rows stand unmet, each with three
-recorded attempts and the analysis that shows them out of reach in this architecture.
+The restart rows hold the specification's start-up limits when EN goes low for 0.1, 0.3, 1 or 3 us
+after the output has settled and then high again, in both modes with 0 and 100 pF. The
+specification sets no least time for EN low.
+
+The two output rows under mismatch print no statistic, because four samples give no figure
+(below); their figures above are computed from the other samples of the same run. Three rows stand
+unmet, each with three recorded attempts and the analysis that shows them out of reach in this
+architecture.
 
 The model rows compare the model's undershoot for the 1 to 15 mA step with that of the transistor
 step run in the same command, at 0 and 100 pF, and count the failed checks of the model's own
-testbench (32 at tt, and 30 at the other corners, where the specification sets no quiescent
+testbench (40 at tt, and 38 at the other corners, where the specification sets no quiescent
 current). The planted fault that shorts a unit of the feedback divider moves the fitted ratio, and
-the model then fails 12 of its checks at every corner (`runs/36`).
+the model then fails 16 of its checks at every corner (`runs/49`).
 
 The figures that have no limit in the specification (dropout, ground current, noise, start-up time,
 load release, PSRR against frequency, regulation, area) are in the datasheet, each with its run.
 
-The output spread under mismatch is about 26 to 38 mV a sigma, mostly from the stage 1 mirror, whose
+The output spread under mismatch is about 23 to 35 mV a sigma, mostly from the stage 1 mirror, whose
 gm is six to eight times the input pair's (`doc/offset.rst`). Three changes of stage 1 that cut it
 lost the phase margin (`runs/16`), and a review of them showed why this topology can't close it
-(`doc/design_review.rst`, cases V6 to V10). At ss_cold two samples gave no figure: both regulate,
-but with the output more than 10 % above 1.2 V in eco mode at no load, where `dcreg` refuses to
-judge a point. The margin under mismatch is missed because the local loop through the stage 2
-replicas turns positive in half of the samples, and the loop testbench refuses the samples whose
-output is more than 1 % off. Every open row is listed with its reason in `signoff/pending`.
+(`doc/design_review.rst`, cases V6 to V10). Four samples gave no figure (one at tt, three at
+ss_cold): they regulate, but with the output more than 10 % above 1.2 V at 2.2 V and no load, where
+`dcreg` refuses to judge a point. The margin under mismatch is missed because the local loop through
+the stage 2 replicas turns positive in some samples (4 of 20 runs), and the loop testbench refuses
+the samples whose output is more than 1 % off (14 of 20). Every open row is listed with its reason in `signoff/pending`.
 
 Thin-oxide devices sit only on the input pair, its folding sinks and their bias. The oxide testbench
 ramps VIN from 0 with EN low, starts the regulator, turns it off and starts it again, at no load.
@@ -124,17 +130,18 @@ channels of a net. Each group of cells has its own guard ring, tapped on local i
 metal 1 crosses it. The input pair, the folding sinks, the stage 1 mirror with its cascodes beside
 it, and the bias pairs XPB1/XPB2 and XMREF/XNB1 (1:4) are common-centroid arrays with a dummy at each
 end. The thin-oxide pair has an n-well of its own on TAIL. The MIM capacitors sit on the left of the
-mirror row (XCN1, XCNK) and beside the full sink (XCC), and no other metal 3 or 4 passes over them.
+mirror row (XCN1, XCNK), beside the full sink (XCC) and at the end of a bias row (the boost timer's
+XCTIM), and no other metal 3 or 4 passes over them.
 
 `signoff/noureg_core.toml` signs the drawn core off on its own, with one row, the bias start-up of
 the core alone against a VIN ramp (`benches/corestart.spice`), simulated on the extracted netlist.
-The figures below come from the run recorded in `runs/26-signoff-run.txt`.
+The figures below come from the run recorded in `runs/49-signoff-run.txt`.
 
 | Check | Result |
 |---|---|
-| size | 107.8 x 249.8 um |
+| size | 107.8 x 269.5 um |
 | DRC, KLayout and Magic | no violation (antenna and density rules not run) |
-| LVS | 72 devices and 8 ports match |
+| LVS | 79 devices and 8 ports match |
 | core_start, bias current after the VIN ramp (both modes) | 1.115 uA at tt, 0.781 uA at ss_cold, 1.507 uA at ff_hot, against at least 0.1 uA |
 | planted fault, one XPIN1 unit with its drain on F2 | caught by LVS |
 
@@ -143,7 +150,7 @@ The figures below come from the run recorded in `runs/26-signoff-run.txt`.
 | N1 | 58 fF |
 | F1 | 36 fF |
 | F2 | 67 fF, with the wire to the bottom plate of Cc |
-| M2 | 53 fF |
+| M2 | 52 fF |
 | GATE | 54 fF, of which 32 fF is to VIN, mostly inside XPDIODE |
 
 The MIM capacitors' top-plate contacts cover a fifth of the plate, because Magic extracts metal 4
