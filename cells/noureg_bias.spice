@@ -40,7 +40,7 @@ XNFLF VBP VBS FLF VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 ad=0.145 as=0.145 p
 XNFLS FLF MODES VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ full floor switch
 
 * start-up boost
-* BOOST holds the full floor and a boost leg on, in eco mode too, while VOUT is below about 1 V and
+* BOOST holds the full floor and a boost leg on, in eco mode too, while VOUT is below about 0.7 V and
 * until TIMER passes a threshold (about 15 us after EN at tt). On the eco floor alone N1 takes about
 * 90 us to reach stage 2's threshold at ss and -40 C, and after a short EN low the loop takes over
 * from the restarted soft start with N1 at VSS and overshoots. The timer must run out before the
@@ -56,7 +56,7 @@ XNFLBS FLB BOOST VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 
 * soft-start timer
 XPTIM TIMER VBPC VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as XPDET, off once TIMER reaches VIN
 XCTIM TIMER VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ about 1.8 pF
-XNTIM TIMER ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ timer reset with EN low
+XNTIM TIMER ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, so TIMER empties within an EN low of a few ns, as N1 does
 
 * sink and cascode bias legs
 XPSB VBN VBP VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 unit to VBN
@@ -84,5 +84,5 @@ XNDBL VBL ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.12
 XPDCP VCP ENI VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ off with EN low, minimum size
 
 * soft-start discharge
-XNSS VREFD ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Css discharge with EN low
+XNSS VREFD ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, so Css empties within an EN low of a few ns
 .ends noureg_bias

@@ -134,10 +134,10 @@ the dividers and the output capacitor are still schematics.
        transient testbench, and the ``loopsign`` kick through 1 Ohm dies out in both modes.
      - ``loop``; ``step``, ``startup``, ``modestep``, ``loopsign``
    * - D2
-     - EN low 0.1 to 1 us, output up: restart to 1.71 V at ff_hot, full mode.
+     - EN low 10 ns to 1 us, output up: restart to 1.71 V at ff_hot, full mode.
      - breaks startup_overshoot
-     - Full sink off with EN low; a timer holds the boost through the soft start. Worst 0.77 %
-       (``runs/48``).
+     - Full sink off with EN low; a timer holds the boost through the soft start (1.55 %,
+       ``runs/52``).
      - ``restart_overshoot``, ``restart_settle``
 
 Review of the first cut

@@ -22,7 +22,7 @@ Eco mode. EN low empties Css at once but leaves the output up, so after EN rises
 through the 7 uA eco sink until it meets the restarted soft-start ramp. Until then the loop is off
 with N1 near VSS. On the eco floor the stage 1 tail needs about 12 us to wake and N1 slews at about
 0.02 V/us, so the output fell well below the ramp before the loop took over and then overshot. The
-start-up boost did not help, because it ran only while VOUT was below about 0.6 V.
+start-up boost did not help, because it ran only while VOUT was below about 0.7 V.
 
 Both are schematic design runs with the inner nodes probed (``runs/47``).
 
@@ -37,11 +37,16 @@ Fix
   (XNFLBL, XNFLBS), so that N1 is quick enough when the loop takes over from the ramp.
 - The timer must end before the ramp does. Twice as long a timer let the boost end with the output
   already at its level, and its release stepped the output by about 37 mV (2.6 %, ``runs/47``).
+- XNTIM and XNSS are 4 um wide, so that an EN low of 10 ns empties TIMER and Css as it empties N1.
+  At minimum width they did not, and a restart after EN low for 10 or 20 ns ran without the boost
+  from a partly charged soft start: 12.2 % in eco mode and 38.5 % in full mode at ff_hot
+  (``runs/52``).
 
 Seven variants were tried (``runs/47``). Holding Css on VFB with EN low, so that the soft start
 restarts from the output's level, made eco mode worse (8 to 11 %), because the output then sags
 while stage 1 wakes and the loop slams when it does.
 
-On the extracted core the restart overshoot is now 0.77 % at worst (ss_cold, eco mode, 100 pF, EN low
-0.1 us) over the five corners of the locked limits, and the start from rest 0.31 % (``runs/48``).
+On the extracted core, over the five corners of the locked limits, the restart overshoot is now
+1.55 % at worst (ss_cold, eco mode, 100 pF, EN low 10 ns) and the start from rest 0.31 %
+(``runs/52``).
 With EN low the output now decays through the feedback divider alone, as the model already had it.

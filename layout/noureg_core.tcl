@@ -68,7 +68,7 @@ set devices {
     XNDBN     nfet_g5v0d10v5    0.42 0.5   1  1  VBN    ENB    VSS
     XNDCN     nfet_g5v0d10v5    0.42 0.5   1  1  VCN    ENB    VSS
     XPDCP     pfet_g5v0d10v5    0.42 0.5   1  1  VCP    ENI    VIN
-    XNSS      nfet_g5v0d10v5    1    0.5   1  1  VREFD  ENB    VSS
+    XNSS      nfet_g5v0d10v5    4    0.5   1  1  VREFD  ENB    VSS
     XPDET     pfet_g5v0d10v5    0.42 8     1  1  BOOST  VBPC   VIN
     XNDET     nfet_g5v0d10v5    2    1     1  1  BOOST  VOUT   BD
     XNDETT    nfet_g5v0d10v5    2    1     1  1  BD     TIMER  VSS
@@ -77,7 +77,7 @@ set devices {
     XNFLBL    nfet_g5v0d10v5    2    2     1  1  VBP    VBS    FLB
     XNFLBS    nfet_g5v0d10v5    4    0.5   1  1  FLB    BOOST  VSS
     XPTIM     pfet_g5v0d10v5    0.42 8     1  1  TIMER  VBPC   VIN
-    XNTIM     nfet_g5v0d10v5    0.42 0.5   1  1  TIMER  ENB    VSS
+    XNTIM     nfet_g5v0d10v5    4    0.5   1  1  TIMER  ENB    VSS
     XNDBL     nfet_g5v0d10v5    0.42 0.5   1  1  VBL    ENB    VSS
 }
 
