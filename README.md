@@ -40,7 +40,7 @@ run.
 
 ## Results
 
-Every figure below comes from the whole sign-off run recorded in `runs/49-signoff-run.txt`, with the
+Every figure below comes from the whole sign-off run recorded in `runs/53-signoff-run.txt`, with the
 core (error amplifier and bias) simulated from its extracted layout and the pass device, the two
 dividers and the output capacitor from their schematics. The extraction carries wiring capacitance
 and no wiring resistance. signoff's table labels these rows "on the schematic", because four of the
@@ -64,7 +64,7 @@ The mismatch rows take 30 fixed-seed samples at each corner.
 | Phase margin, eco mode, 0 to 1 mA | at least 45 deg | 49.4 deg | 49.5 deg | 47.1 deg | met |
 | Undershoot, 1 to 15 mA in 1 us | at most 80 mV | 74.6 mV | 68.8 mV | 75.1 mV | met |
 | PSRR at 100 kHz, 8 mA | at least 26 dB (stretch 34 dB) | 39.2 dB | 36.9 dB | 40.4 dB | met, stretch met |
-| Start-up, deviation 150 to 200 us after EN, no load | at most 1 % | 0.084 % | 0.047 % | 0.140 % | met |
+| Start-up, deviation 150 to 200 us after EN, no load | at most 1 % | 0.084 % | 0.047 % | 0.139 % | met |
 | Start-up overshoot | at most 5 % | 0.00 % | 0.31 % | 0.00 % | met |
 | Bias current 200 us after EN | at least 0.1 uA | 1.115 uA | 0.781 uA | 1.507 uA | met |
 | Output step on a MODE change at 1 mA | at most 60 mV | 15.2 mV | 11.3 mV | 18.8 mV | met |
@@ -78,13 +78,14 @@ The project's own configuration adds seven rows, four from the design review and
 | Phase margin, full mode, no load | at least 45 deg | 60.0 deg | 61.1 deg | 55.1 deg | met |
 | Phase margin, eco mode, 1 mA | at least 45 deg | 49.8 deg | 50.8 deg | 48.0 deg | met |
 | Phase margin at 1 mA under mismatch, both modes, 10 samples | at least 45 deg | | | 2 of 20 runs give a figure (48.8 and 50.4 deg) | **missed** |
-| Restart overshoot, EN low 0.1 to 3 us with the output up, no load | at most 5 % | 0.00 % | 0.77 % | 0.00 % | met |
-| Restart, deviation 150 to 200 us after EN rises again | at most 1 % | 0.084 % | 0.047 % | 0.140 % | met |
+| Restart overshoot, EN low 10 ns to 3 us with the output up, no load | at most 5 % | 0.00 % | 1.55 % | 0.00 % | met |
+| Restart, deviation 150 to 200 us after EN rises again | at most 1 % | 0.084 % | 0.047 % | 0.139 % | met |
 | Bias current 200 us after EN rises again | at least 0.1 uA | 1.115 uA | 0.781 uA | 1.507 uA | met |
 | Highest voltage on or across a thin-oxide device | at most 1.95 V | 1.548 V | 1.677 V | 1.453 V | met |
 
-The restart rows hold the specification's start-up limits when EN goes low for 0.1, 0.3, 1 or 3 us
-after the output has settled and then high again, in both modes with 0 and 100 pF. The
+The restart rows hold the specification's start-up limits when EN goes low for 10 or 20 ns or for
+0.1, 0.3, 1 or 3 us after the output has settled and then high again, in both modes with 0 and
+100 pF. The
 specification sets no least time for EN low.
 
 The two output rows under mismatch print no statistic, because four samples give no figure
@@ -96,7 +97,7 @@ The model rows compare the model's undershoot for the 1 to 15 mA step with that 
 step run in the same command, at 0 and 100 pF, and count the failed checks of the model's own
 testbench (40 at tt, and 38 at the other corners, where the specification sets no quiescent
 current). The planted fault that shorts a unit of the feedback divider moves the fitted ratio, and
-the model then fails 16 of its checks at every corner (`runs/49`).
+the model then fails 16 of its checks at every corner (`runs/53`).
 
 The figures that have no limit in the specification (dropout, ground current, noise, start-up time,
 load release, PSRR against frequency, regulation, area) are in the datasheet, each with its run.
@@ -135,7 +136,7 @@ XCTIM), and no other metal 3 or 4 passes over them.
 
 `signoff/noureg_core.toml` signs the drawn core off on its own, with one row, the bias start-up of
 the core alone against a VIN ramp (`benches/corestart.spice`), simulated on the extracted netlist.
-The figures below come from the run recorded in `runs/49-signoff-run.txt`.
+The figures below come from the run recorded in `runs/53-signoff-run.txt`.
 
 | Check | Result |
 |---|---|

@@ -45,16 +45,16 @@ at 100 pF or less, since the loop was designed and checked with 0 and 100 pF at 
 capacitance lowers the loop's crossover at light load and was not simulated.
 
 Change MODE only while the load is at 1 mA or less, since eco mode regulates up to 1 mA. At 1 mA a
-change either way moves the output by at most 18.8 mV (`runs/49`). EN high starts the bias, and the
+change either way moves the output by at most 18.8 mV (`runs/53`). EN high starts the bias, and the
 reference ramps through the soft-start capacitor with a time constant of 4.8 to 7.4 us
-(`runs/36`), so the output reaches 1 % of its final value 22 to 35 us after EN (`runs/49`).
+(`runs/36`), so the output reaches 1 % of its final value 22 to 35 us after EN (`runs/53`).
 
 EN low turns the bias, the pass device and the minimum-load sinks off and empties the soft-start
 capacitor. The output is not discharged: it is left to the load and the feedback divider (about
 1.15 MOhm), so at no load it decays over some hundreds of microseconds. EN may be low for any time.
 When it rises with the output still up, the output falls through the minimum-load sink until the
-restarted soft start meets it, and then rises with the ramp. For EN low 0.1 to 3 us this restart
-overshoots by 0.77 % at worst and is within 1 % 21 to 35 us after EN (`runs/49`).
+restarted soft start meets it, and then rises with the ramp. For EN low 10 ns to 3 us this restart
+overshoots by 1.55 % at worst and is within 1 % 20 to 36 us after EN (`runs/53`).
 
 The output noise is high for an RF rail (about 0.24 mVrms from 100 Hz to 100 kHz at 8 mA, an
 estimate from `.noise` in `runs/51`), because stage 1 runs on about 1 uA. A noise-sensitive LNA
@@ -74,36 +74,36 @@ condition says otherwise. The runs are in `runs/`.
 
 | Figure | Condition | Limit | tt | ss_cold | ff_hot | Source | Run |
 |---|---|---|---|---|---|---|---|
-| Output, lowest | line, load and mode, 27 C | at least 1.164 V | 1.1942 V | | | extracted | runs/49 |
-| Output, highest | line, load and mode, 27 C | at most 1.236 V | 1.2013 V | | | extracted | runs/49 |
-| Output, lowest | line, load, mode, -40 to 85 C | at least 1.164 V | 1.1875 V | 1.1835 V | 1.1890 V | extracted | runs/49 |
-| Output, highest | line, load, mode, -40 to 85 C | at most 1.236 V | 1.2016 V | 1.2015 V | 1.2017 V | extracted | runs/49 |
-| Output, mean less 3 sigma | mismatch, 30 samples, untrimmed | at least 1.164 V | **1.1206 V** (29 of 30) | **1.1152 V** (27 of 30) | **1.1249 V** | extracted | runs/49 |
-| Output, mean plus 3 sigma | mismatch, 30 samples, untrimmed | at most 1.236 V | **1.3203 V** (29 of 30) | **1.3007 V** (27 of 30) | **1.3174 V** | extracted | runs/49 |
-| Quiescent current, full mode | no load | at most 110 uA | 86.06 uA | | | extracted | runs/49 |
-| Quiescent current, eco mode | no load | at most 12 uA | 11.78 uA | | | extracted | runs/49 |
-| Quiescent current, eco mode (stretch) | no load | at most 8 uA | **11.78 uA** | | | extracted | runs/49 |
-| Phase margin, full mode | 0 to 15 mA, 0 and 100 pF | at least 45 deg | 48.5 deg | 49.1 deg | 49.3 deg | extracted | runs/49 |
-| Phase margin, eco mode | 0 to 1 mA, 0 and 100 pF | at least 45 deg | 49.4 deg | 49.5 deg | 47.1 deg | extracted | runs/49 |
-| Undershoot | 1 to 15 mA in 1 us, full mode, 0 and 100 pF | at most 80 mV | 74.6 mV | 68.8 mV | 75.1 mV | extracted | runs/49 |
-| PSRR at 100 kHz | 8 mA, full mode | at least 26 dB (stretch 34 dB) | 39.2 dB | 36.9 dB | 40.4 dB | extracted | runs/49 |
-| Start-up, deviation from 1.2 V | 150 to 200 us after EN, no load, both modes | at most 1 % | 0.084 % | 0.047 % | 0.140 % | extracted | runs/49 |
-| Start-up overshoot | both modes, 0 and 100 pF | at most 5 % | 0.00 % | 0.31 % | 0.00 % | extracted | runs/49 |
-| Bias current after start-up | 200 us after EN | at least 0.1 uA | 1.115 uA | 0.781 uA | 1.507 uA | extracted | runs/49 |
-| Output step on a MODE change | 1 mA, either way, 0 and 100 pF | at most 60 mV | 15.2 mV | 11.3 mV | 18.8 mV | extracted | runs/49 |
-| Model undershoot against the transistors | same step, worst of 0 and 100 pF | within 20 % | 7.8 % | 3.5 % | 9.6 % | model | runs/49 |
-| Model self-checks failed | 40 checks at tt, 38 elsewhere | none | 0 | 0 | 0 | model | runs/49 |
-| Phase margin, full mode, no load | 0 and 100 pF (design review) | at least 45 deg | 60.0 deg | 61.1 deg | 55.1 deg | extracted | runs/49 |
-| Phase margin, eco mode, 1 mA | 0 and 100 pF (design review) | at least 45 deg | 49.8 deg | 50.8 deg | 48.0 deg | extracted | runs/49 |
-| Phase margin under mismatch | 1 mA, both modes, 10 samples, ff_hot only (design review) | at least 45 deg | | | **2 of 20 runs give a figure**, 48.8 and 50.4 deg | extracted | runs/49 |
-| Restart overshoot | EN low 0.1 to 3 us with the output up, no load, both modes, 0 and 100 pF | at most 5 % | 0.00 % | 0.77 % | 0.00 % | extracted | runs/49 |
-| Restart, deviation from 1.2 V | 150 to 200 us after EN rises again | at most 1 % | 0.084 % | 0.047 % | 0.140 % | extracted | runs/49 |
-| Bias current after a restart | 200 us after EN rises again | at least 0.1 uA | 1.115 uA | 0.781 uA | 1.507 uA | extracted | runs/49 |
-| Thin-oxide device voltage | VIN ramp, EN toggling, start-up | at most 1.95 V | 1.548 V | 1.677 V | 1.453 V | extracted | runs/49 |
+| Output, lowest | line, load and mode, 27 C | at least 1.164 V | 1.1942 V | | | extracted | runs/53 |
+| Output, highest | line, load and mode, 27 C | at most 1.236 V | 1.2013 V | | | extracted | runs/53 |
+| Output, lowest | line, load, mode, -40 to 85 C | at least 1.164 V | 1.1875 V | 1.1835 V | 1.1890 V | extracted | runs/53 |
+| Output, highest | line, load, mode, -40 to 85 C | at most 1.236 V | 1.2016 V | 1.2015 V | 1.2017 V | extracted | runs/53 |
+| Output, mean less 3 sigma | mismatch, 30 samples, untrimmed | at least 1.164 V | **1.1206 V** (29 of 30) | **1.1152 V** (27 of 30) | **1.1249 V** | extracted | runs/53 |
+| Output, mean plus 3 sigma | mismatch, 30 samples, untrimmed | at most 1.236 V | **1.3203 V** (29 of 30) | **1.3007 V** (27 of 30) | **1.3174 V** | extracted | runs/53 |
+| Quiescent current, full mode | no load | at most 110 uA | 86.06 uA | | | extracted | runs/53 |
+| Quiescent current, eco mode | no load | at most 12 uA | 11.78 uA | | | extracted | runs/53 |
+| Quiescent current, eco mode (stretch) | no load | at most 8 uA | **11.78 uA** | | | extracted | runs/53 |
+| Phase margin, full mode | 0 to 15 mA, 0 and 100 pF | at least 45 deg | 48.5 deg | 49.1 deg | 49.3 deg | extracted | runs/53 |
+| Phase margin, eco mode | 0 to 1 mA, 0 and 100 pF | at least 45 deg | 49.4 deg | 49.5 deg | 47.1 deg | extracted | runs/53 |
+| Undershoot | 1 to 15 mA in 1 us, full mode, 0 and 100 pF | at most 80 mV | 74.6 mV | 68.8 mV | 75.1 mV | extracted | runs/53 |
+| PSRR at 100 kHz | 8 mA, full mode | at least 26 dB (stretch 34 dB) | 39.2 dB | 36.9 dB | 40.4 dB | extracted | runs/53 |
+| Start-up, deviation from 1.2 V | 150 to 200 us after EN, no load, both modes | at most 1 % | 0.084 % | 0.047 % | 0.139 % | extracted | runs/53 |
+| Start-up overshoot | both modes, 0 and 100 pF | at most 5 % | 0.00 % | 0.31 % | 0.00 % | extracted | runs/53 |
+| Bias current after start-up | 200 us after EN | at least 0.1 uA | 1.115 uA | 0.781 uA | 1.507 uA | extracted | runs/53 |
+| Output step on a MODE change | 1 mA, either way, 0 and 100 pF | at most 60 mV | 15.2 mV | 11.3 mV | 18.8 mV | extracted | runs/53 |
+| Model undershoot against the transistors | same step, worst of 0 and 100 pF | within 20 % | 7.8 % | 3.5 % | 9.6 % | model | runs/53 |
+| Model self-checks failed | 40 checks at tt, 38 elsewhere | none | 0 | 0 | 0 | model | runs/53 |
+| Phase margin, full mode, no load | 0 and 100 pF (design review) | at least 45 deg | 60.0 deg | 61.1 deg | 55.1 deg | extracted | runs/53 |
+| Phase margin, eco mode, 1 mA | 0 and 100 pF (design review) | at least 45 deg | 49.8 deg | 50.8 deg | 48.0 deg | extracted | runs/53 |
+| Phase margin under mismatch | 1 mA, both modes, 10 samples, ff_hot only (design review) | at least 45 deg | | | **2 of 20 runs give a figure**, 48.8 and 50.4 deg | extracted | runs/53 |
+| Restart overshoot | EN low 10 ns to 3 us with the output up, no load, both modes, 0 and 100 pF | at most 5 % | 0.00 % | 1.55 % | 0.00 % | extracted | runs/53 |
+| Restart, deviation from 1.2 V | 150 to 200 us after EN rises again | at most 1 % | 0.084 % | 0.047 % | 0.139 % | extracted | runs/53 |
+| Bias current after a restart | 200 us after EN rises again | at least 0.1 uA | 1.115 uA | 0.781 uA | 1.507 uA | extracted | runs/53 |
+| Thin-oxide device voltage | VIN ramp, EN toggling, start-up | at most 1.95 V | 1.548 V | 1.677 V | 1.453 V | extracted | runs/53 |
 
 Figures in bold miss their limit. The two output rows under mismatch and the margin under mismatch
 have three recorded attempts each and stand open (see Limits of this version). In the whole run of
-`runs/49` the mismatch rows print no statistic, because four samples (one at tt, three at ss_cold)
+`runs/53` the mismatch rows print no statistic, because four samples (one at tt, three at ss_cold)
 regulate more than 10 % high at 2.2 V and no load and give no figure; the statistics above are
 computed from the other samples of that run.
 
@@ -115,9 +115,9 @@ computed from the other samples of that run.
 | Output at VIN 2.2 V | 15 mA, full mode | 1.1946 V | 1.1957 V | 1.1906 V | extracted | runs/51 |
 | Ground current (VIN current less load) | full mode, no load / 15 mA | 86.1 / 1421 uA | 60.0 / 1473 uA | 114.5 / 1404 uA | extracted | runs/51 |
 | Ground current | eco mode, no load / 1 mA | 11.8 / 113.6 uA | 8.5 / 117.6 uA | 15.7 / 113.6 uA | extracted | runs/51 |
-| Overshoot on load release | 15 to 1 mA in 1 us, worst of 0 and 100 pF | 80.9 mV | 78.0 mV | 81.2 mV | extracted | runs/49 |
-| Start-up time, EN to within 1 % | no load, both modes, 0 and 100 pF | 28.1 to 31.5 us | 28.6 to 34.6 us | 22.2 to 23.3 us | extracted | runs/49 |
-| Restart time, EN to within 1 % | EN low 0.1 to 3 us with the output up, as above | 26.8 to 31.0 us | 27.8 to 34.6 us | 21.3 to 24.1 us | extracted | runs/49 |
+| Overshoot on load release | 15 to 1 mA in 1 us, worst of 0 and 100 pF | 80.9 mV | 78.0 mV | 81.2 mV | extracted | runs/53 |
+| Start-up time, EN to within 1 % | no load, both modes, 0 and 100 pF | 28.2 to 31.6 us | 28.6 to 34.7 us | 22.2 to 23.4 us | extracted | runs/53 |
+| Restart time, EN to within 1 % | EN low 10 ns to 3 us with the output up, as above | 25.0 to 31.1 us | 28.3 to 35.7 us | 20.4 to 24.1 us | extracted | runs/53 |
 | Soft-start time constant | reference divider and Css | 6.05 us | 7.40 us | 4.78 us | extracted (block) | runs/36 |
 | Output noise, estimate from .noise | 8 mA, full mode, 100 Hz to 100 kHz | 239 uVrms | 233 uVrms | 242 uVrms | extracted | runs/51 |
 | Output noise, estimate from .noise | no load, eco mode, 10 Hz to 1 MHz | 686 uVrms | 635 uVrms | 739 uVrms | extracted | runs/51 |
@@ -132,12 +132,12 @@ computed from the other samples of that run.
 | Unity-gain frequency and margin | full mode, 15 mA, 0 / 100 pF | 30.2 MHz, 48.5 deg / 17.0 MHz, 57.4 deg | | | extracted | runs/50 |
 | Unity-gain frequency and margin | eco mode, no load, 0 / 100 pF | 150 kHz, 64.9 deg / 79 kHz, 56.4 deg | | | extracted | runs/50 |
 | Unity-gain frequency and margin | eco mode, 1 mA, 0 / 100 pF | 11.0 MHz, 49.8 deg / 5.9 MHz, 59.6 deg | | | extracted | runs/50 |
-| Undershoot | 1 to 15 mA in 1 us, 0 / 100 pF | 65.6 / 73.0 mV | 61.6 / 66.8 mV | 66.9 / 75.7 mV | model | runs/49 |
-| Undershoot, beside the model's | same step, 0 / 100 pF | 71.1 / 74.6 mV | 63.8 / 68.8 mV | 74.0 / 75.1 mV | extracted | runs/49 |
+| Undershoot | 1 to 15 mA in 1 us, 0 / 100 pF | 65.6 / 73.0 mV | 61.6 / 66.8 mV | 66.9 / 75.7 mV | model | runs/53 |
+| Undershoot, beside the model's | same step, 0 / 100 pF | 71.1 / 74.6 mV | 63.8 / 68.8 mV | 74.0 / 75.1 mV | extracted | runs/53 |
 | Undershoot, larger steps | 1 to 15 mA in 100 ns / 0 to 15 mA in 1 us, no external C | 330 / 351 mV | | | model | runs/35 |
-| PSRR at 100 kHz | 8 mA, full mode | 39.0 dB | 36.4 dB | 40.5 dB | model | runs/49 |
-| Quiescent current, full / eco mode | no load | 86.1 / 11.79 uA | 60.1 / 8.50 uA | 114.6 / 15.76 uA | model | runs/49 |
-| Area of the drawn core | bounding box, 107.8 x 269.5 um | 0.029 mm2 | | | layout | runs/49 |
+| PSRR at 100 kHz | 8 mA, full mode | 39.0 dB | 36.4 dB | 40.5 dB | model | runs/53 |
+| Quiescent current, full / eco mode | no load | 86.1 / 11.79 uA | 60.1 / 8.50 uA | 114.6 / 15.76 uA | model | runs/53 |
+| Area of the drawn core | bounding box, 107.8 x 269.5 um | 0.029 mm2 | | | layout | runs/53 |
 | Area of the macro | estimate, see below | about 0.14 mm2 | | | estimate | |
 
 The macro's area is an estimate from the cell netlists, since only the core is drawn: the core
