@@ -135,8 +135,8 @@ module noureg_bench;
     end
   endtask
 
-  // EN low for 10 us, then high, and 200 us to settle; the load ramps in once the output is up.
-  task automatic start(real supply, bit full, real load, real capacitance);
+  // From rest at no load: EN low for 10 us, then high
+  task automatic enable(real supply, bit full, real capacitance);
     vin = supply;
     en = 0.0;
     mode = full ? supply : 0.0;
@@ -144,6 +144,11 @@ module noureg_bench;
     load_capacitance = capacitance;
     wait_for(10e-6);
     en = vin;
+  endtask
+
+  // 200 us to settle after EN; the load ramps in once the output is up.
+  task automatic start(real supply, bit full, real load, real capacitance);
+    enable(supply, full, capacitance);
     wait_for(160e-6);
     ramp_load(load, 10e-6);
     wait_for(30e-6);
@@ -181,13 +186,7 @@ module noureg_bench;
 
   task automatic startup(bit full, real capacitance);
     string name = {mode_name(full), "_cext_", capacitor_name(capacitance)};
-    vin = supply_voltage;
-    en = 0.0;
-    mode = full ? vin : 0.0;
-    load_current = 0.0;
-    load_capacitance = capacitance;
-    wait_for(10e-6);
-    en = vin;
+    enable(supply_voltage, full, capacitance);
     judge_start("startup", name);
     if (capacitance == 0.0) begin
       $display("model_iq_%s_ua = %.6g", mode_name(full), supply_current * 1e6);
