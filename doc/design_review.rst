@@ -4,7 +4,7 @@ Design review
 The plan was read against the specification before any circuit was drawn. The reviewers had no part
 in the plan and worked concrete cases through it by hand, reporting only faults they could show. The
 plan was fixed before design started. A second reading of the fixed plan added three cases (R1 to R3), and one more
-(D1) turned up while the benches were run, and another (D2) in use.
+(D1) turned up while the benches were run, another (D2) in use, and one (D3) in the documents.
 Each case that held is kept here with its severity, what was built, and the testbench, row or test
 that covers it now. Each figure names the run that made it (see ``runs/``) and says whether it comes
 from the schematic or from the extracted core. In the runs on the extracted core, the pass device,
@@ -139,6 +139,12 @@ the dividers and the output capacitor are still schematics.
      - Full sink off with EN low; a timer holds the boost through the soft start (1.55 %,
        ``runs/52``).
      - ``restart_overshoot``, ``restart_settle``
+   * - D3
+     - Documents called undershoot and both margins met; ss_hot and ff_cold miss them.
+     - misleads users
+     - Rows written as missed, with both new corners; MODE change, power-up and VREF load conditions
+       stated.
+     - the locked corners
 
 Review of the first cut
 -----------------------
