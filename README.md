@@ -61,7 +61,7 @@ corner. The mismatch rows take 30 fixed-seed samples at tt, ss_cold and ff_hot.
 | Output with mismatch, mean plus 3 sigma | at most 1.236 V | 1.3203 V (29 of 30 samples) | 1.3007 V (27 of 30 samples) | 1.3174 V | | | **missed** |
 | Quiescent current, full mode | at most 110 uA | 86.1 uA | | | | | met |
 | Quiescent current, eco mode | at most 12 uA (stretch 8 uA) | 11.78 uA | | | | | met, stretch missed |
-| Phase margin, full mode, 0 to 15 mA | at least 45 deg | 48.5 deg | 49.1 deg | 49.3 deg | no figure at 15 mA | **43.2 deg** | **missed** |
+| Phase margin, full mode, 0 to 15 mA | at least 45 deg | 48.5 deg | 49.1 deg | 49.3 deg | **no figure** at 15 mA | **43.2 deg** | **missed** |
 | Phase margin, eco mode, 0 to 1 mA | at least 45 deg | 49.4 deg | 49.5 deg | 47.1 deg | 50.8 deg | 46.0 deg | **missed** at the crossings |
 | Undershoot, 1 to 15 mA in 1 us | at most 80 mV | 74.6 mV | 68.8 mV | 75.1 mV | **111.8 mV** | 50.3 mV | **missed** |
 | PSRR at 100 kHz, 8 mA | at least 26 dB (stretch 34 dB) | 39.2 dB | 36.9 dB | 40.4 dB | 34.9 dB | 41.7 dB | met, stretch met |
