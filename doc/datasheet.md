@@ -120,10 +120,10 @@ condition says otherwise. The runs are in `runs/`.
 Figures in bold miss their limit. The specification binds its rows at the worst corner, so a row
 missed at one corner is missed:
 
-- Undershoot: missed at 85 C, 111.8 mV at ss_hot. It is also missed at 85 C with typical
-  transistors at 2.2 V, with slow ones at 2.7 V and with fast ones at 2.2 V and 100 pF; of these
-  crossings `runs/27` records fs_hot (100.2 mV), ff_hot with high R and C (93.4 mV) and sf_hot
-  (86.5 mV), on the core of commit a7e5797.
+- Undershoot: missed at 85 C, 111.8 mV at ss_hot. It is also missed at 85 C at the crossings
+  fs_hot (100.2 mV), ff_hot with high R and C (93.4 mV) and sf_hot (86.5 mV), all with 100 pF
+  (`runs/27`, core of commit a7e5797), and with typical transistors at 2.2 V, slow ones at 2.7 V
+  and fast ones at 2.2 V and 100 pF, which no run of ours records.
 - Phase margin, full mode: missed at -40 C and 2.7 V with typical, slow and fast transistors,
   43.2 deg at ff_cold (15 mA, no external capacitor); only ff_cold has a run of ours. At ss_hot and
   15 mA the output is 1.187 V and the loop testbench refuses an output more than 1 % off, so the
